@@ -1,0 +1,135 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from benchdata import FAULTS, NS, parse_figures, wake_columns, write_faulty, write_table
+from iglint import wake
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run_wake(tmp_path, capsys, **options):
+    write_table(tmp_path / "wake.txt", wake_columns(**options))
+    code = wake.main([str(tmp_path)])
+    output = capsys.readouterr()
+    return code, parse_figures(output.out), output.err
+
+
+def first_settled(settled):
+    """Index of the first cycle from which settled holds for good."""
+    bad = np.flatnonzero(~settled)
+    return bad[-1] + 1 if len(bad) else 0
+
+
+# START-UP
+
+@pytest.mark.parametrize(
+    "frequency, enable, initial, growth",
+    [(430e6, 5 * NS, 0.01, 6 * NS), (900e6, 8 * NS, 0.02, 4 * NS)],
+)
+def test_start_up_limited_by_swing(tmp_path, capsys, frequency, enable, initial, growth):
+    start = enable + 1 * NS
+    code, figures, error = run_wake(
+        tmp_path, capsys, frequency=frequency, enable=enable, start=start, initial=initial, growth=growth
+    )
+    assert code == 0, error
+
+    # cycle swing from the envelope at a quarter and three quarters of each cycle
+    period = 1 / frequency
+    starts = start + period * np.arange(100)
+    envelope = np.minimum(1, initial * np.exp(np.add.outer(starts - start, [period / 4, 3 * period / 4]) / growth))
+    swing = envelope.mean(axis=1)
+    assert np.abs(swing - 0.9).min() > 0.02, "test waveform sits on the 10% boundary"
+    assert ((swing > 0.8) & (swing < 0.9)).any(), "test waveform cannot tell a 10% band from a 20% one"
+    expected = (starts[first_settled(swing >= 0.9)] - enable) / NS
+
+    assert figures["settle_ns"] == [pytest.approx(expected, abs=0.02)]
+    assert figures["swing_mvpp"] == [pytest.approx(600, rel=0.005)]
+    assert figures["tank_swing_mvpp"] == [pytest.approx(900, rel=0.005)]
+    assert figures["freq_mhz"] == [pytest.approx(frequency / 1e6, rel=1e-4)]
+    assert figures["bias_settle_ns"] == [pytest.approx(2 * math.log(100), abs=0.02)]
+
+
+def test_start_up_limited_by_period(tmp_path, capsys):
+    enable, start, chirp, chirp_time, frequency = 5 * NS, 6 * NS, 0.1, 3 * NS, 900e6
+    code, figures, error = run_wake(
+        tmp_path, capsys, enable=enable, start=start, initial=1.0, chirp=chirp, chirp_time=chirp_time
+    )
+    assert code == 0, error
+
+    # cycle starts from the analytic phase, then four-cycle means against the final period
+    after = np.linspace(0, 100 * NS, 200001)
+    count = frequency * (after - chirp * chirp_time * (1 - np.exp(-after / chirp_time)))
+    starts = start + np.interp(np.arange(80), count, after)
+    running = np.convolve(np.diff(starts), np.ones(4) / 4, "valid") * frequency
+    assert np.abs(np.abs(running - 1) - 0.01).min() > 2e-4, "test waveform sits on the 1% boundary"
+    expected = (starts[first_settled(np.abs(running - 1) <= 0.01)] - enable) / NS
+
+    assert 5 < expected < 10
+    assert figures["settle_ns"] == [pytest.approx(expected, abs=0.02)]
+    assert figures["freq_mhz"] == [pytest.approx(900, rel=1e-4)]
+
+
+def test_bias_settle_follows_its_time_constant(tmp_path, capsys):
+    code, figures, error = run_wake(tmp_path, capsys, bias_time=5 * NS)
+    assert code == 0, error
+    assert figures["bias_settle_ns"] == [pytest.approx(5 * math.log(100), abs=0.02)]
+
+
+# FAILURES
+
+@pytest.mark.parametrize(
+    "options, message",
+    [
+        ({"drift": 0.05}, r"not settled: mean swing of the last 20 ns differs by 0\.[56]\d%"),
+        ({"drift_frequency": 0.05}, r"not settled: mean period of the last 20 ns differs by 0\.[56]\d%"),
+        ({"stop": 140 * NS}, "run ends at 140.0 ns, the bench needs at least 150 ns"),
+        ({"swing": 0.0}, "no oscillation: 0 cycles"),
+        ({"swing": 0.005}, "no oscillation: final swing is 5 mVpp"),
+        ({"bias_time": 200 * NS}, "ibias is still outside 1%"),
+    ],
+)
+def test_wake_fails(tmp_path, capsys, options, message):
+    code, figures, error = run_wake(tmp_path, capsys, **options)
+    assert code == 1
+    assert figures == {}
+    assert error.startswith("iglint.wake: ")
+    assert re.search(message, error), error
+
+
+@pytest.mark.parametrize("options", [{"drift": 0.03}, {"drift_frequency": 0.03}, {"stop": 150 * NS}])
+def test_wake_passes_near_the_limits(tmp_path, capsys, options):
+    code, figures, error = run_wake(tmp_path, capsys, **options)
+    assert code == 0, error
+    assert len(figures) == 5
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_wake_refuses_bad_data(tmp_path, capsys, fault):
+    column = "tankn" if fault == "missing column" else "lop"
+    write_faulty(tmp_path / "wake.txt", wake_columns(stop=150 * NS), fault, column)
+    assert wake.main([str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert re.search(FAULTS[fault].format(column=column), output.err), output.err
+
+
+# COMMAND LINE
+
+def test_wake_command_reads_signoff_dir(tmp_path):
+    write_table(tmp_path / "wake.txt", wake_columns())
+    result = subprocess.run(
+        [sys.executable, "-m", "iglint.wake"],
+        cwd=ROOT,
+        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["settle_ns", "swing_mvpp", "bias_settle_ns", "tank_swing_mvpp", "freq_mhz"]

@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while building Iglint, with its cause and the fix that is now in the design.
+
+## Follower gyrator did not fit the supply
+- Seen: the planned gyrator (common-source NMOS plus NMOS source follower) put the tank node at 1.45 V with 200 uA a side at tt and 1.8 V, in a single-gyrator AC bench with ideal bias.
+- Cause: the stack holds two gate-source drops (0.68 V and 0.75 V with body effect) plus the resistor drops, which leaves no room for the PMOS source and the swing at 1.62 V.
+- Fix: the non-inverting transconductor is a common-gate NMOS stacked under the tank node, so one gate-source drop sets the stack. The tank node sits near 0.68 V at tt.
+
+## Frequency fell as the current rose
+- Seen: with the common-gate gate held at a fixed 1.2 V, the oscillator ran at 854 MHz at 150 uA and 615 MHz at 250 uA.
+- Cause: the common-gate source (node B) moved down with current and pushed the common-source device into triode.
+- Fix: the gate voltage VCG comes from a replica of the common-gate device and its resistor, so B tracks the current.
+
+## Replica kept M1 in saturation over too small a range
+- Seen: with B set by the replica current alone (B = I times a resistor), M1 sat at 90 mV drain-source at 60 uA a side and the common-gate device lost saturation near 240 uA.
+- Cause: the code and fine-tune range need a 5:1 current span, and a drop proportional to current cannot hold M1's drain-source voltage near 0.2 V over it.
+- Fix: a constant current IREP (40 uA) from biasgen flows in the replica's bottom resistor, so M1's drain-source voltage stays near 0.19 V at every code.
+
+## Plain gyrator had no usable resonance
+- Seen: tank Q of 0.9 to 1.3 in the AC bench, and at first no resonance at all (Zin stayed capacitive) with degeneration in M1.
+- Cause: Q is about sqrt(Gm1 C_B / (Gm2 C_A)) before losses, and gds, Cgd and the resistors take most of it.
+- Fix: a series resistor RF (2 kohm) from the tank node to M1's gate adds loop delay, which lifts the tank Q to 2 to 7 over the current range, and C_B is made about 6 times C_A.
+
+## ngspice crashed on initial conditions
+- Seen: ngspice 45 ended with a segmentation fault when an `.ic` line named any node of the transistor circuit.
+- Cause: not found. The same line worked on the earlier circuit with ideal sources.
+- Fix: no bench uses `.ic`. The start-up kick comes from faststart's precharge switches, as it does on silicon.
+
+## Kit model refused some finger widths at the fast corner
+- Seen: `Pclm = -0.0755 is not positive`, a fatal BSIM parameter check, for nfet_01v8_lvt W=4 nf=2 L=0.15 at the ff corner, which voided the run.
+- Cause: some W and nf pairs (W=4 and W=6 with 2 or 4 fingers) fall in a model bin that is broken at ff.
+- Fix: those devices use one finger, and every size in the design was run through an operating point at ff, ss and tt.
+
+## Cascode reference wired upside down
+- Seen: after neggm's PMOS sources got cascodes, the tank stopped oscillating at 100 uA, with the reference gate at 0.14 V.
+- Cause: the cascode gate was taken from the top of the bias resistor and the main gate from the bottom, so the main PMOS sat in triode.
+- Fix: the main gate takes the cascode's drain and the cascode gate the far end of the resistor, as in a self-biased cascode mirror.
+
+## Wake cases ran the same point twice
+- Seen: the wake deck gave equal figures for code 0 at 0.3 V and 0.9 V.
+- Cause: ngspice's `if $case = 0_300` compares numbers, so every case whose name began with 0 matched.
+- Fix: cases are numbered and each sets a name for its data file.
