@@ -1,12 +1,18 @@
+SHELL := /bin/bash
 CELLS := biasgen resonator neggm faststart cmlbuf
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/iglint.toml
+HOME ?= /tmp/iglint-home
 
-.PHONY: all netlists test wake tuning sleep signoff gyrator_ac code_step clean
+.PHONY: all setup netlists test wake tuning sleep gyrator_ac signoff check clean
 
 all: netlists
+
+setup:
+	python3 -m pip install -q -r requirements.txt
+	@mkdir -p $(HOME)/.xschem
 
 netlists: $(NETLISTS)
 
@@ -15,16 +21,24 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $<
-	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 test:
 	python3 -m pytest -q tests
 
-wake tuning sleep: netlists
+wake tuning sleep gyrator_ac: setup netlists
 	signoff sim $(CONFIG) $@ --corner tt
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# The whole check that CI runs: tests, then the sign-off, ending on its verdict.
+check: setup netlists test
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; verdict=$${PIPESTATUS[0]}; \
+	echo; echo "== signoff/pending"; cat signoff/pending; echo; \
+	echo "sign-off time: $$(( $$(date +%s) - start )) s"; \
+	tail -n 1 build/signoff.log; exit $$verdict
 
 clean:
 	rm -rf build
