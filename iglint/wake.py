@@ -37,6 +37,21 @@ def settle_index(period, swing, final_period, final_swing):
     return first
 
 
+def cycle_mean(time, values, period, cycles=1):
+    """Centred running mean over one cycle, which removes the ripple the tank puts on a bias line.
+
+    The mean of an exponential tail reads a little late, about W**2/(24 tau) for a window W.
+    """
+    step = period / 50
+    grid = np.arange(time[0], time[-1], step)
+    resampled = np.interp(grid, time, values)
+    width = int(round(cycles * period / step))
+    kernel = np.ones(width) / width
+    smooth = np.convolve(resampled, kernel, "same")
+    half = width // 2
+    return grid[half:-half], smooth[half:-half]
+
+
 def bias_settle_time(time, bias, final):
     """Time after which bias stays within BIAS_BAND of final."""
     if abs(final) <= 1e-3 * np.abs(bias).max():
@@ -100,8 +115,9 @@ def measure(table):
         raise MeasureError("output is already oscillating at its final swing before EN rises")
 
     # bias
-    bias = table["ibias"]
-    bias_settled_at = bias_settle_time(time, bias, window_mean(time, bias, final_start, end))
+    # the bias line carries the tank's ripple, so its cycle mean is judged
+    bias_time, bias = cycle_mean(time, table["ibias"], final_period)
+    bias_settled_at = bias_settle_time(bias_time, bias, window_mean(bias_time, bias, final_start, bias_time[-1]))
     if bias_settled_at <= enable:
         raise MeasureError("ibias is already at its final value before EN rises")
 

@@ -63,13 +63,15 @@ def wake_columns(
     drift=0.0,
     drift_frequency=0.0,
     bias_time=2 * NS,
+    bias_ripple=0.0,
 ):
     """A start-up from EN: growing then limited sine at the outputs and the tank.
 
     The output is swing mVpp differential once limited, and the tank carries
     1.5 times that, shifted by one radian. The frequency may start low by a
     fraction chirp and settle with chirp_time. drift and drift_frequency make the
-    swing and the frequency creep by that fraction over the run.
+    swing and the frequency creep by that fraction over the run. bias_ripple puts a
+    ripple of that peak-to-peak fraction at twice the oscillation frequency on ibias.
     """
     time = time_grid(stop, 20e-12)
     after = np.clip(time - start, 0, None)
@@ -81,6 +83,7 @@ def wake_columns(
     output = swing / 2 * envelope * np.sin(phase)
     tank = 1.5 * swing / 2 * envelope * np.sin(phase - 1.0)
     bias = np.where(time > enable, 0.5 * (1 - np.exp(-(time - enable) / bias_time)), 0.0)
+    bias *= 1 + bias_ripple / 2 * envelope * np.sin(2 * phase)
     return {
         "time": time,
         "en": ramps(time, [0, VDD], [enable]),

@@ -52,7 +52,9 @@ def test_start_up_limited_by_swing(tmp_path, capsys, frequency, enable, initial,
     assert figures["swing_mvpp"] == [pytest.approx(600, rel=0.005)]
     assert figures["tank_swing_mvpp"] == [pytest.approx(900, rel=0.005)]
     assert figures["freq_mhz"] == [pytest.approx(frequency / 1e6, rel=1e-4)]
-    assert figures["bias_settle_ns"] == [pytest.approx(2 * math.log(100), abs=0.02)]
+    # the one-cycle mean of the bias reads late by about period**2 / (24 tau)
+    lag = (1 / frequency) ** 2 / (24 * 2 * NS) / NS
+    assert figures["bias_settle_ns"] == [pytest.approx(2 * math.log(100) + lag, abs=0.05)]
 
 
 def test_start_up_limited_by_period(tmp_path, capsys):
@@ -78,7 +80,19 @@ def test_start_up_limited_by_period(tmp_path, capsys):
 def test_bias_settle_follows_its_time_constant(tmp_path, capsys):
     code, figures, error = run_wake(tmp_path, capsys, bias_time=5 * NS)
     assert code == 0, error
-    assert figures["bias_settle_ns"] == [pytest.approx(5 * math.log(100), abs=0.02)]
+    assert figures["bias_settle_ns"] == [pytest.approx(5 * math.log(100), abs=0.05)]
+
+
+def test_bias_ripple_from_the_tank_is_averaged_out(tmp_path, capsys):
+    code, figures, error = run_wake(tmp_path, capsys, bias_time=5 * NS, bias_ripple=0.04)
+    assert code == 0, error
+    assert figures["bias_settle_ns"] == [pytest.approx(5 * math.log(100), abs=0.1)]
+
+
+def test_slow_bias_under_ripple_still_fails(tmp_path, capsys):
+    code, figures, error = run_wake(tmp_path, capsys, bias_time=200 * NS, bias_ripple=0.04)
+    assert code == 1
+    assert "ibias is still outside 1%" in error
 
 
 # FAILURES

@@ -76,12 +76,13 @@ C {lab_pin.sym} 1280 -150 0 0 {name=l50 lab=PULSE}
 C {lab_pin.sym} 1320 -120 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1320 -150 0 1 {name=l52 lab=VSS}
 T {TANK KICK} 0 80 0 0 0.4 0.4 {}
-T {The tank is held apart while the bias comes up, so it starts from a large asymmetric state and not from noise.} 0 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MKP W=1 L=0.15 nf=1}
+T {TANKN is held low while the bias comes up, so the tank starts from a large asymmetric state and not from noise. VCG is precharged at the same time, because its replica alone charges it in about 6 ns.} 0 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MPVC W=1 L=0.15 nf=1}
 C {lab_pin.sym} 20 170 0 1 {name=l53 lab=VDD}
-C {lab_pin.sym} -20 200 0 0 {name=l54 lab=PULSEB}
-C {lab_pin.sym} 20 230 0 1 {name=l55 lab=TANKP}
-C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l54 lab=PULSE}
+C {lab_pin.sym} 20 230 0 1 {name=l55 lab=VCG}
+C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
+T {precharges VCG to a threshold below VDD} 40 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=0.5 L=0.15 nf=1}
 C {lab_pin.sym} 320 170 0 1 {name=l57 lab=TANKN}
 C {lab_pin.sym} 280 200 0 0 {name=l58 lab=PULSE}

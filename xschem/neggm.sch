@@ -37,12 +37,12 @@ T {100 fF, ten times the pair's Cgs} 620 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CCB W=7 L=7}
 C {lab_pin.sym} 900 -30 0 1 {name=l19 lab=TANKP}
 C {lab_pin.sym} 900 30 0 1 {name=l20 lab=GB}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RBA W=0.35 L=50}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RBA W=0.35 L=28}
 C {lab_pin.sym} 1100 -30 0 1 {name=l21 lab=GA}
 C {lab_pin.sym} 1100 30 0 1 {name=l22 lab=VBN}
 C {lab_pin.sym} 1080 0 0 0 {name=l23 lab=VSS}
-T {45 kohm, small load on the tank} 1120 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RBB W=0.35 L=50}
+T {25 kohm, the gate DC restores in 3 ns} 1120 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RBB W=0.35 L=28}
 C {lab_pin.sym} 1300 -30 0 1 {name=l24 lab=GB}
 C {lab_pin.sym} 1300 30 0 1 {name=l25 lab=VBN}
 C {lab_pin.sym} 1280 0 0 0 {name=l26 lab=VSS}
@@ -89,24 +89,24 @@ C {lab_pin.sym} 320 620 0 1 {name=l54 lab=NIN}
 C {lab_pin.sym} 280 650 0 0 {name=l55 lab=PCASC}
 C {lab_pin.sym} 320 680 0 1 {name=l56 lab=TANKN}
 C {lab_pin.sym} 320 650 0 1 {name=l57 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MPV W=2 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MPV W=8 L=0.5 nf=1}
 C {lab_pin.sym} 620 470 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 580 500 0 0 {name=l59 lab=PCAS}
 C {lab_pin.sym} 620 530 0 1 {name=l60 lab=VBN}
 C {lab_pin.sym} 620 500 0 1 {name=l61 lab=VDD}
-T {gate bias branch, 0.25 x INEG} 640 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 650 0 0 {name=MVR W=1 L=0.15 nf=1}
+T {gate bias branch, 1 x INEG, low impedance for a fast wake} 640 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 650 0 0 {name=MVR W=4 L=0.15 nf=1}
 C {lab_pin.sym} 620 620 0 1 {name=l62 lab=VBN}
 C {lab_pin.sym} 580 650 0 0 {name=l63 lab=VBN}
 C {lab_pin.sym} 620 680 0 1 {name=l64 lab=VRT}
 C {lab_pin.sym} 620 650 0 1 {name=l65 lab=VSS}
 T {pair replica} 640 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 650 0 0 {name=RVR W=0.35 L=20}
+C {sky130_fd_pr/res_high_po.sym} 900 650 0 0 {name=RVR W=0.35 L=5}
 C {lab_pin.sym} 900 620 0 1 {name=l66 lab=VRT}
 C {lab_pin.sym} 900 680 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 880 650 0 0 {name=l68 lab=VSS}
-T {18 kohm, tail headroom grows with current} 920 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 650 0 0 {name=CVB W=7 L=7}
+T {4.5 kohm, tail headroom grows with current} 920 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 650 0 0 {name=CVB W=4 L=4}
 C {lab_pin.sym} 1200 620 0 1 {name=l69 lab=VBN}
 C {lab_pin.sym} 1200 680 0 1 {name=l70 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}

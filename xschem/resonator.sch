@@ -61,10 +61,10 @@ C {lab_pin.sym} 1000 -30 0 1 {name=l33 lab=IREP}
 C {lab_pin.sym} 1000 30 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=VSS}
 T {IREP sets M1 drain-source near 0.2 V} 1020 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CCG W=10 L=10}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CCG W=5 L=5}
 C {lab_pin.sym} 1300 -30 0 1 {name=l36 lab=VCG}
 C {lab_pin.sym} 1300 30 0 1 {name=l37 lab=VSS}
-T {200 fF, AC ground for the CG gates} 1320 10 0 0 0.2 0.2 {}
+T {52 fF, only common mode reaches VCG, and more would slow the wake} 1320 10 0 0 0.2 0.2 {}
 T {GYRATOR P} 0 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M2P W=7.5 L=0.15 nf=3}
 C {lab_pin.sym} 20 270 0 1 {name=l38 lab=TANKP}
