@@ -27,7 +27,7 @@ def _check(name, value, minimum=None, positive=False):
 
 @dataclass(frozen=True)
 class Device:
-    """Small-signal MOSFET at its operating point (S, F)."""
+    """Small-signal MOSFET at its operating point, in S and F."""
 
     gm: float
     gmbs: float = 0.0
@@ -265,8 +265,8 @@ class LargeSignalGyrator:
     """First-harmonic balance of the gyrator on nodes A, GP and B.
 
     The static currents come from DC sweeps and the capacitances are those of the operating
-    point. The tank node is driven with va = a0 + a cos(wt); the DC levels of A and B and the
-    fundamentals at GP and B are solved so that the DC and fundamental currents balance.
+    point. The tank node is driven with va = a0 + a cos(wt), and the DC levels of A and B and
+    the fundamentals at GP and B are solved so that the DC and fundamental currents balance.
     GP sits at the DC level of A because RF carries no DC current.
       current_a(va, vb): static current from A into the PMOS source and M2
       current_b(va, vgp, vb): static current from B into M1, less the current M2 brings in
@@ -373,10 +373,11 @@ def leeson(noise_current, amplitude, resistance, quality, frequency, offset):
     return 10 * math.log10(noise_voltage ** 2 / amplitude ** 2)
 
 
-def main(argv=None):
+def main():
+    # the bench imports this module, so it is loaded here and not at the top
     from iglint.modelbench import main as bench
 
-    return bench(argv)
+    return bench()
 
 
 if __name__ == "__main__":

@@ -24,8 +24,8 @@ OFFSET = 1e6  # Hz, phase-noise offset
 SPAN = (0.4, 2.0)  # AC and noise sweeps, as fractions of the band centre
 AC_POINTS = 161
 # Under signoff's ngbehavior=hsa every point of a DC sweep falls back on gmin stepping
-# at the ff corners (about 12 ms a point), so the grid is coarse. A 20 mV grid moves
-# the frequency by 0.2%.
+# at the ff corners (about 12 ms a point), so the grid is coarse. A 20 mV grid moved the
+# model frequency by 0.2% at ff_cold.
 GRID_A = (0.15, 1.2)  # V, DC sweeps of A and GP
 GRID_B = (0.0, 0.81)  # V, DC sweeps of B
 GRID_STEP = 0.03
@@ -40,10 +40,9 @@ MAX_STEP = {0: 10e-12, 1: 5e-12}
 MIN_CYCLES = 15
 STEADY = 0.005
 
-# Two bands can run at once under signoff, so each run keeps to one ngspice process.
 NGSPICE_TIMEOUT = 900  # s
 
-CORE_NODES = ("igyr", "ineg", "irep", "pbias", "pcas", "vcg")
+CORE_NODES = ("igyr", "ineg", "irep", "pbias", "pcas", "vcg")  # bias nets that take the top level's wire loads
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -100,7 +99,9 @@ def setup(environ):
     for name in ("benches/resonator_bias.spice", "spice/iglint.spice"):
         if not (root / name).is_file():
             raise BenchError(f"{name} not found, the bench must start in the project's root")
-    return Setup(Path(environ["SIGNOFF_DIR"]), header, netlist, root, bands, header_band, wire_loads(root / "spice/iglint.spice"))
+    folder = Path(environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    return Setup(folder, header, netlist, root, bands, header_band, wire_loads(root / "spice/iglint.spice"))
 
 
 def wire_loads(path):
@@ -197,6 +198,7 @@ AC_COLUMNS = ("var", "vai", "vgr", "vgi", "vbr", "vbi", "ipr", "ipi", "ilr", "il
 def small_deck(run, band, buffer):
     lines = deck_head(run, band, f"small signal, band {band}")
     lines += core(run, buffer)
+    # GP is reached by its schematic net name, so no device is named
     lines += [
         "ia tankn tankp dc 0 ac 0",
         "ig xres.gn xres.gp dc 0 ac 0",
@@ -311,7 +313,7 @@ def operating_point(log, name):
 # EXTRACTION
 
 class Tabulated:
-    """Admittance read off a frequency table, for the check against the constant-parameter model."""
+    """Admittance read off an AC table."""
 
     def __init__(self, frequency, admittance):
         self.omega = 2 * math.pi * np.asarray(frequency)
@@ -348,7 +350,6 @@ class SmallSignal:
     frequency: np.ndarray
     resonator: np.ndarray  # (points, 3, 3) on A, GP, B
     pair: np.ndarray
-    load: np.ndarray
 
 
 def read_small(folder, band):
@@ -378,7 +379,7 @@ def read_small(folder, band):
         raise BenchError(f"band {band}: the three AC drives are not independent")
     resonator = current @ np.linalg.inv(voltage)
     tank = columns["ia"]
-    return SmallSignal(frequency, resonator, tank["ip"] / tank["va"], tank["il"] / tank["va"])
+    return SmallSignal(frequency, resonator, tank["ip"] / tank["va"])
 
 
 def port_admittance(matrix):
@@ -553,15 +554,17 @@ def band_figures(run, band, buffer, log):
         noise = read_table(run.folder / f"noise_b{band}.txt", ("inoise",), axis="frequency")
         noise_current = float(np.interp(frequency_model, noise["frequency"], noise["inoise"]))
         resistance = 2 / tank.loss(omega_model)
-        figures.append(("pn_dbc_hz", leeson(
-            noise_current, oscillation.amplitude, resistance, tank.quality(omega_model), frequency_model, OFFSET
-        )))
+        figures += [
+            ("noise_pa_rthz", noise_current * 1e12),
+            ("pn_dbc_hz", leeson(
+                noise_current, oscillation.amplitude, resistance, tank.quality(omega_model), frequency_model, OFFSET
+            )),
+        ]
     return figures
 
 
 def measure(run):
-    buffer_lines = buffer_deck(run)
-    ngspice(run, "buffer", buffer_lines, ["buffer.txt"])
+    ngspice(run, "buffer", buffer_deck(run), ["buffer.txt"])
     frequency, admittance = read_buffer(run.folder / "buffer.txt")
     buffers = {band: buffer_load(frequency, admittance, band) for band in run.bands}
 
@@ -583,7 +586,7 @@ def measure(run):
     return lines
 
 
-def main(argv=None, environ=None):
+def main(environ=None):
     environ = os.environ if environ is None else environ
     start = time.monotonic()
     try:

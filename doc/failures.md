@@ -41,3 +41,18 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: the wake deck gave equal figures for code 0 at 0.3 V and 0.9 V.
 - Cause: ngspice's `if $case = 0_300` compares numbers, so every case whose name began with 0 matched.
 - Fix: cases are numbered and each sets a name for its data file.
+
+## Wake took 50 to 90 ns
+- Seen: at tt the oscillator reached its final swing and period 51 to 93 ns after EN, and the first cut with the real bias generator left code 0 in the low band not oscillating at 160 ns.
+- Cause: three slow nodes. VCG carried a 200 fF cap charged by a 6 uA replica current, so the common-gate devices turned on 10 ns after the PMOS sources and the tank kick was lost. The pair's gate bias VBN came from an 18 kohm branch at a quarter of INEG and settled with a 12 ns time constant, which showed as a slow drift of the period. The 45 kohm gate resistors restored the pair's gate DC in about 5 ns per time constant.
+- Fix: VCG has 52 fF (only common mode reaches it) and is precharged by faststart during the pulse. The kick pulls TANKN low only. VBN comes from a 1 x INEG branch with 4.5 kohm, and the gate resistors are 25 kohm. Start-up at tt is now 19 to 34 ns.
+
+## Lower gate resistors starved the low band
+- Seen: with 8 kohm and then 15 kohm gate resistors the low band at code 0 and VTUNE = 0.3 V stopped oscillating or grew too slowly to settle by 160 ns.
+- Cause: the resistors load the tank through the coupling caps, and the low band at the lowest current has the least excess gain.
+- Fix: 25 kohm, which keeps the low band's start-up and still restores the gate DC in about 3 ns.
+
+## Bias settling read the tank's ripple
+- Seen: the wake post failed with ibias still outside 1% of final at the end of the run.
+- Cause: the replica node that carries the bias current picks up a 3.6% peak-to-peak ripple from the tank's common mode at twice the oscillation frequency.
+- Fix: the post judges the one-cycle mean of ibias. Its late reading on an exponential tail (about W**2/(24 tau)) is below 0.1 ns at the lowest frequency.
