@@ -131,7 +131,7 @@ def core(run, buffer):
     lines = [
         f".include {run.root / 'benches/resonator_bias.spice'}",
         "ineg 0 ineg {igyr}",
-        "xneg vdd 0 negp negn ineg pcas neggm",
+        "xneg vdd 0 negp negn ineg pcas band neggm",
         "vnegp tankp negp 0",
         "vnegn tankn negn 0",
         "vloadp tankp loadp 0",

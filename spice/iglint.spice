@@ -4,7 +4,7 @@
 * BLOCKS
 xbias VDD VSS IREF CODE0 CODE1 CODE2 VTUNE EN igyr ineg ibuf irep biasgen
 xres VDD VSS tankp tankn intp intn igyr irep BAND pbias vcg resonator
-xneg VDD VSS tankp tankn ineg pcas neggm
+xneg VDD VSS tankp tankn ineg pcas BAND neggm
 xfs VDD VSS EN enb tankp tankn intp intn pbias pcas vcg faststart
 xbuf VDD VSS tankp tankn ibuf EN LOP LON cmlbuf
 

@@ -109,9 +109,63 @@ T {4.5 kohm, tail headroom grows with current} 920 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 650 0 0 {name=CVB W=4 L=4}
 C {lab_pin.sym} 1200 620 0 1 {name=l69 lab=VBN}
 C {lab_pin.sym} 1200 680 0 1 {name=l70 lab=VSS}
+T {LOW BAND BOOST} 0 800 0 0 0.4 0.4 {}
+T {The low band's banks add switch loss, so BAND = 0 adds one INEG to the tail and half of it to each side.} 0 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 950 0 0 {name=MIBP W=1 L=0.15 nf=1}
+C {lab_pin.sym} 20 920 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} -20 950 0 0 {name=l72 lab=BAND}
+C {lab_pin.sym} 20 980 0 1 {name=l73 lab=BANDB}
+C {lab_pin.sym} 20 950 0 1 {name=l74 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MIBN W=0.5 L=0.15 nf=1}
+C {lab_pin.sym} 20 1070 0 1 {name=l75 lab=BANDB}
+C {lab_pin.sym} -20 1100 0 0 {name=l76 lab=BAND}
+C {lab_pin.sym} 20 1130 0 1 {name=l77 lab=VSS}
+C {lab_pin.sym} 20 1100 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 950 0 0 {name=MTX W=4 L=0.5 nf=2}
+C {lab_pin.sym} 320 920 0 1 {name=l79 lab=TAIL}
+C {lab_pin.sym} 280 950 0 0 {name=l80 lab=INEG}
+C {lab_pin.sym} 320 980 0 1 {name=l81 lab=TX}
+C {lab_pin.sym} 320 950 0 1 {name=l82 lab=VSS}
+T {1 x INEG} 340 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MSX W=2 L=0.15 nf=1}
+C {lab_pin.sym} 320 1070 0 1 {name=l83 lab=TX}
+C {lab_pin.sym} 280 1100 0 0 {name=l85 lab=BANDB}
+C {lab_pin.sym} 320 1130 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 320 1100 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 950 0 0 {name=MIXP W=4 L=0.5 nf=1}
+C {lab_pin.sym} 620 920 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 580 950 0 0 {name=l89 lab=PCAS}
+C {lab_pin.sym} 620 980 0 1 {name=l90 lab=NXP}
+C {lab_pin.sym} 620 950 0 1 {name=l91 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MIXPC W=4 L=0.5 nf=1}
+C {lab_pin.sym} 620 1070 0 1 {name=l92 lab=NXP}
+C {lab_pin.sym} 580 1100 0 0 {name=l93 lab=PCASC}
+C {lab_pin.sym} 620 1130 0 1 {name=l94 lab=KXP}
+C {lab_pin.sym} 620 1100 0 1 {name=l95 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1250 0 0 {name=MSXP W=2 L=0.15 nf=1}
+C {lab_pin.sym} 620 1220 0 1 {name=l96 lab=KXP}
+C {lab_pin.sym} 580 1250 0 0 {name=l97 lab=BAND}
+C {lab_pin.sym} 620 1280 0 1 {name=l98 lab=TANKP}
+C {lab_pin.sym} 620 1250 0 1 {name=l99 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 950 0 0 {name=MIXN W=4 L=0.5 nf=1}
+C {lab_pin.sym} 920 920 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 880 950 0 0 {name=l101 lab=PCAS}
+C {lab_pin.sym} 920 980 0 1 {name=l102 lab=NXN}
+C {lab_pin.sym} 920 950 0 1 {name=l103 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1100 0 0 {name=MIXNC W=4 L=0.5 nf=1}
+C {lab_pin.sym} 920 1070 0 1 {name=l104 lab=NXN}
+C {lab_pin.sym} 880 1100 0 0 {name=l105 lab=PCASC}
+C {lab_pin.sym} 920 1130 0 1 {name=l106 lab=KXN}
+C {lab_pin.sym} 920 1100 0 1 {name=l107 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1250 0 0 {name=MSXN W=2 L=0.15 nf=1}
+C {lab_pin.sym} 920 1220 0 1 {name=l108 lab=KXN}
+C {lab_pin.sym} 880 1250 0 0 {name=l109 lab=BAND}
+C {lab_pin.sym} 920 1280 0 1 {name=l110 lab=TANKN}
+C {lab_pin.sym} 920 1250 0 1 {name=l111 lab=VDD}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=TANKP}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=TANKN}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=INEG}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=PCAS}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=BAND}
