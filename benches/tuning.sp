@@ -1,5 +1,5 @@
 * Iglint tuning sweep
-.param band=1 t_en=5n t_off=1 t_start=45n t_point=40n
+.param band=1 t_en=5n t_off=1 t_start=45n t_point=60n
 .include spice/iglint.spice
 .include benches/frontend.spice
 
@@ -21,7 +21,7 @@ vtune_src vtune_src 0 pwl(0 0.3 {t_point-200p} 0.3 {t_point} 0.9 {2*t_point-200p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 1005n 0 5p
+tran 5p 1490n 0 5p
 let lop = v(lop)
 let lon = v(lon)
 let code0 = v(code0_src)
