@@ -32,7 +32,7 @@ findings 9 to 11.
        exceeds Gm1.
      - high
      - The pair's gates are AC coupled through 100 fF MIM capacitors and biased through
-       45 kohm, which removes the upper bound on its gm.
+       25 kohm, which removes the upper bound on its gm.
      - Rows main, startup and swing_mismatch. The planted fault in neggm's mirror ratio
        is pending.
    * - 3
@@ -42,7 +42,9 @@ findings 9 to 11.
      - Open. The tail is 2.25 times INEG, and the wake bench prints the tank swing
        (tank_swing_mvpp), which is 0.8 to 1.1 Vpp differential at tt. The limiting
        buffer restores the output swing.
-     - Row model_agreement, pending until the model exists.
+     - Row model_agreement. The model bench takes the transient's swing into a
+       describing-function correction, and its transistor reference is the core under
+       ideal bias currents, which stays listed in ``signoff/pending``.
    * - 4
      - The linear DAC made the step from code 0 to 1 larger than the fine-tune span, so
        cover_overlap was negative at a fast corner in the low range.
@@ -98,5 +100,12 @@ findings 9 to 11.
        and moves with the pair.
      - high
      - A series resistor from the tank node to M1's gate adds loop delay and lifts the
-       tank Q to 2 to 7.
+       tank Q to 2 to 6.
      - The gyrator_ac bench (tank_q figures).
+   * - 12
+     - The low band at code 0 and VTUNE = 0.3 V had too little excess gain to start at
+       ff_cold, because the banks' switches add loss.
+     - high
+     - BAND = 0 adds one INEG to the pair's tail and half of it to each side's PMOS
+       source, so the gyrator's DC currents do not move.
+     - Rows main and startup at ff_cold and ff_hot in band 0.
