@@ -57,7 +57,8 @@ findings 9 to 11.
        ss_hot missed 930 MHz and ff_cold could not reach 400 MHz.
      - high
      - The code span is planned for a factor of 1.3 either way. The measured spread at
-       IGYR = 60 uA is 0.75 (ss_hot) to 1.32 (ff_cold) of tt.
+       code 4 in the high band is 0.74 (ss_cold and ss_hot) to 1.33 (ff_cold) of tt, so
+       the plan's factor holds. The slow corners still miss 930 MHz, which stays open.
      - Rows cover_* at every corner.
    * - 6
      - Device and wire capacitance on the tank nodes broke the MIM share, so r came out

@@ -56,3 +56,8 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: the wake post failed with ibias still outside 1% of final at the end of the run.
 - Cause: the replica node that carries the bias current picks up a 3.6% peak-to-peak ripple from the tank's common mode at twice the oscillation frequency.
 - Fix: the post judges the one-cycle mean of ibias. Its late reading on an exponential tail (about W**2/(24 tau)) is below 0.1 ns at the lowest frequency.
+
+## Two devices shared one name in the bias generator's first netlist
+- Seen: the hand-written first cut of biasgen named both the reference's sleep clamp and the IREP cascode XMRC, and ngspice gave no error.
+- Cause: the IREP output was added to the netlist by hand after the block was drawn.
+- Fix: the schematic names the cascode MREPC, and its netlist was compared device by device with the one that had been simulated.
