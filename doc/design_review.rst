@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 the plan. A second review added two cases. Each finding below has the failing case that
 was shown, its severity, what was done, and the run or row that covers it. Rows are those
 of ``signoff/iglint.toml``. A row still listed in ``signoff/pending`` covers its finding
-only once it is met.
+only once it is met. Measured figures quoted below come from the schematic, in the full
+``signoff run signoff/iglint.toml`` of this design, unless a row names another bench.
 
 The gyrator changed after the review (the follower became a common-gate device, see
 finding 9). That change was reviewed against the same cases, and its own cases are

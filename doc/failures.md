@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building Iglint, with its cause and the fix that is now in the design.
+Each entry is a failure met while building Iglint, with its cause and the fix that is now in the design. Every figure here is from a schematic simulation: single-block ngspice benches for the early entries, and `signoff sim signoff/iglint.toml wake --corner tt` for the wake entries. No layout exists yet.
 
 ## Follower gyrator did not fit the supply
 - Seen: the planned gyrator (common-source NMOS plus NMOS source follower) put the tank node at 1.45 V with 200 uA a side at tt and 1.8 V, in a single-gyrator AC bench with ideal bias.
