@@ -147,8 +147,14 @@ def measure(table):
     output = table["lop"] - table["lon"]
     points = find_points(table)
     check_coverage(points)
+    failures = []
     for point in points:
-        measure_point(time, output, table["idd"], point)
+        try:
+            measure_point(time, output, table["idd"], point)
+        except MeasureError as error:
+            failures.append(str(error))
+    if failures:
+        raise MeasureError(f"{len(failures)} of {len(points)} points failed: " + "; ".join(failures))
 
     figures = []
 

@@ -205,26 +205,35 @@ def run(bench, columns, measure, argv=None):
 
     A deck that runs several cases writes one file a case, and each case's figures are
     printed under the row's names and again with the case's name appended.
+    Every case is measured even after one fails, so the error names every failing case.
     Nothing goes to stdout unless every figure was measured, so a failed run never
     leaves partial figures for the sign-off tool to judge.
     """
     argv = sys.argv[1:] if argv is None else list(argv)
-    where = f"iglint.{bench}"
-    lines = []
     try:
         paths = data_paths(bench, argv)
-        for path in paths:
-            where = f"iglint.{bench}: {path}"
+    except MeasureError as error:
+        print(f"iglint.{bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    lines, failures = [], []
+    for path in paths:
+        try:
             figures = measure(read_table(path, columns))
             for name, value in figures:
                 if not math.isfinite(value):
                     raise MeasureError(f"{name} came out as {value}")
-            case = path.stem[len(bench) + 1:] if path.stem.startswith(f"{bench}_") else ""
-            lines += [f"{name} = {value:.6g}" for name, value in figures]
-            if case:
-                lines += [f"{name}_{case} = {value:.6g}" for name, value in figures]
-    except MeasureError as error:
-        print(f"{where}: error: {error}", file=sys.stderr)
+        except MeasureError as error:
+            failures.append(f"iglint.{bench}: {path}: error: {error}")
+            continue
+        case = path.stem[len(bench) + 1:] if path.stem.startswith(f"{bench}_") else ""
+        lines += [f"{name} = {value:.6g}" for name, value in figures]
+        if case:
+            lines += [f"{name}_{case} = {value:.6g}" for name, value in figures]
+
+    if failures:
+        print("\n".join(failures), file=sys.stderr)
+        print(f"iglint.{bench}: {len(failures)} of {len(paths)} cases failed", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

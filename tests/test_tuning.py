@@ -136,6 +136,18 @@ def test_point_without_oscillation_fails(tmp_path, capsys):
     assert re.search(r"code 4 at vtune 0\.9 V \(.*\): no oscillation", error), error
 
 
+
+def test_every_failing_point_is_named(tmp_path, capsys):
+    points = tuning_table()
+    points[1, 0.3]["swing"] = 0.0
+    points[6, 1.5]["swing"] = 0.0
+    code, figures, error = run_tuning(tmp_path, capsys, points)
+    assert code == 1
+    assert figures == {}
+    assert "2 of 24 points failed" in error
+    assert re.search(r"code 1 at vtune 0\.3 V \(.*\): no oscillation", error), error
+    assert re.search(r"code 6 at vtune 1\.5 V \(.*\): no oscillation", error), error
+
 def test_point_with_small_swing_fails(tmp_path, capsys):
     points = tuning_table()
     points[6, 0.3]["swing"] = 0.005

@@ -116,6 +116,20 @@ def test_wake_fails(tmp_path, capsys, options, message):
     assert re.search(message, error), error
 
 
+
+def test_every_failing_case_is_named(tmp_path, capsys):
+    write_table(tmp_path / "wake_c0_v300.txt", wake_columns(swing=0.0))
+    write_table(tmp_path / "wake_c4_v900.txt", wake_columns())
+    write_table(tmp_path / "wake_c7_v1500.txt", wake_columns(stop=140 * NS))
+    code = wake.main([str(tmp_path)])
+    output = capsys.readouterr()
+    assert code == 1
+    assert output.out == ""
+    assert re.search(r"wake_c0_v300\.txt: error: no oscillation", output.err), output.err
+    assert re.search(r"wake_c7_v1500\.txt: error: run ends at 140\.0 ns", output.err), output.err
+    assert "wake_c4_v900" not in output.err
+    assert "2 of 3 cases failed" in output.err
+
 @pytest.mark.parametrize("options", [{"drift": 0.03}, {"drift_frequency": 0.03}, {"stop": 150 * NS}])
 def test_wake_passes_near_the_limits(tmp_path, capsys, options):
     code, figures, error = run_wake(tmp_path, capsys, **options)

@@ -23,18 +23,18 @@ C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 620 -270 0 1 {name=l11 lab=PBIAS}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=VDD}
 T {pmos reference, unit W 8} 640 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPP W=30 L=0.5 nf=6}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPPA W=15 L=0.5 nf=3}
 C {lab_pin.sym} 920 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l14 lab=PBIAS}
 C {lab_pin.sym} 920 -270 0 1 {name=l15 lab=TANKP}
 C {lab_pin.sym} 920 -300 0 1 {name=l16 lab=VDD}
-T {3.75 x IGYR a side} 940 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MPN W=30 L=0.5 nf=6}
+T {half of 3.75 x IGYR, twin MPPB} 940 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MPNA W=15 L=0.5 nf=3}
 C {lab_pin.sym} 1220 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l18 lab=PBIAS}
 C {lab_pin.sym} 1220 -270 0 1 {name=l19 lab=TANKN}
 C {lab_pin.sym} 1220 -300 0 1 {name=l20 lab=VDD}
-T {3.75 x IGYR a side} 1240 -290 0 0 0.2 0.2 {}
+T {half of 3.75 x IGYR, twin MPNB} 1240 -290 0 0 0.2 0.2 {}
 T {CG GATE REPLICA} 0 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR W=2.5 L=0.5 nf=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=VDD}
@@ -56,7 +56,7 @@ C {sky130_fd_pr/res_generic_po.sym} 800 0 0 0 {name=RXR W=1 L=8}
 C {lab_pin.sym} 800 -30 0 1 {name=l31 lab=XR}
 C {lab_pin.sym} 800 30 0 1 {name=l32 lab=IREP}
 T {12 x R1, copies the drop under M1} 820 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RCR W=1 L=10}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RCR W=0.69 L=6.58}
 C {lab_pin.sym} 1000 -30 0 1 {name=l33 lab=IREP}
 C {lab_pin.sym} 1000 30 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 980 0 0 0 {name=l35 lab=VSS}
@@ -66,27 +66,27 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l36 lab=VCG}
 C {lab_pin.sym} 1300 30 0 1 {name=l37 lab=VSS}
 T {52 fF, only common mode reaches VCG, and more would slow the wake} 1320 10 0 0 0.2 0.2 {}
 T {GYRATOR P} 0 180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M2P W=7.5 L=0.15 nf=3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M2PA W=3.75 L=0.15 nf=1}
 C {lab_pin.sym} 20 270 0 1 {name=l38 lab=TANKP}
 C {lab_pin.sym} -20 300 0 0 {name=l39 lab=VCG}
 C {lab_pin.sym} 20 330 0 1 {name=l40 lab=S2P}
 C {lab_pin.sym} 20 300 0 1 {name=l41 lab=VSS}
-T {CG, non-inverting Gm2} 40 310 0 0 0.2 0.2 {}
+T {CG, non-inverting Gm2, twin M2PB} 40 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 300 300 0 0 {name=R2P W=1.5 L=4}
 C {lab_pin.sym} 300 270 0 1 {name=l42 lab=S2P}
 C {lab_pin.sym} 300 330 0 1 {name=l43 lab=INTP}
 T {R2, 136 ohm, holds Gm2 under Gm1} 320 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RFP W=1 L=5}
+C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RFP W=0.69 L=3.13}
 C {lab_pin.sym} 500 270 0 1 {name=l44 lab=TANKP}
 C {lab_pin.sym} 500 330 0 1 {name=l45 lab=GP}
 C {lab_pin.sym} 480 300 0 0 {name=l46 lab=VSS}
-T {RF, 2 kohm, loop delay lifts Q to 3} 520 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1P W=30 L=0.15 nf=6}
+T {RF, 2 kohm at a drawable width, loop delay lifts Q to 3} 520 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1PA W=15 L=0.15 nf=3}
 C {lab_pin.sym} 820 270 0 1 {name=l47 lab=INTP}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=GP}
 C {lab_pin.sym} 820 330 0 1 {name=l49 lab=S1P}
 C {lab_pin.sym} 820 300 0 1 {name=l50 lab=VSS}
-T {CS, inverting Gm1, near weak inversion} 840 310 0 0 0.2 0.2 {}
+T {CS, inverting Gm1, near weak inversion, twin M1PB} 840 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 1100 300 0 0 {name=R1P W=6 L=4}
 C {lab_pin.sym} 1100 270 0 1 {name=l51 lab=S1P}
 C {lab_pin.sym} 1100 330 0 1 {name=l52 lab=VSS}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 600 420 0 1 {name=l57 lab=INTP}
 C {lab_pin.sym} 600 480 0 1 {name=l58 lab=VSS}
 T {345 fF, C_B over C_A sets Q} 620 460 0 0 0.2 0.2 {}
 T {GYRATOR N} 0 580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=M2N W=7.5 L=0.15 nf=3}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=M2NA W=3.75 L=0.15 nf=1}
 C {lab_pin.sym} 20 670 0 1 {name=l59 lab=TANKN}
 C {lab_pin.sym} -20 700 0 0 {name=l60 lab=VCG}
 C {lab_pin.sym} 20 730 0 1 {name=l61 lab=S2N}
@@ -112,11 +112,11 @@ C {lab_pin.sym} 20 700 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 300 700 0 0 {name=R2N W=1.5 L=4}
 C {lab_pin.sym} 300 670 0 1 {name=l63 lab=S2N}
 C {lab_pin.sym} 300 730 0 1 {name=l64 lab=INTN}
-C {sky130_fd_pr/res_high_po.sym} 500 700 0 0 {name=RFN W=1 L=5}
+C {sky130_fd_pr/res_high_po.sym} 500 700 0 0 {name=RFN W=0.69 L=3.13}
 C {lab_pin.sym} 500 670 0 1 {name=l65 lab=TANKN}
 C {lab_pin.sym} 500 730 0 1 {name=l66 lab=GN}
 C {lab_pin.sym} 480 700 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 700 0 0 {name=M1N W=30 L=0.15 nf=6}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 700 0 0 {name=M1NA W=15 L=0.15 nf=3}
 C {lab_pin.sym} 820 670 0 1 {name=l68 lab=INTN}
 C {lab_pin.sym} 780 700 0 0 {name=l69 lab=GN}
 C {lab_pin.sym} 820 730 0 1 {name=l70 lab=S1N}
@@ -237,3 +237,35 @@ C {iopin.sym} -400 -260 0 0 {name=p8 lab=IREP}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=BAND}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=PBIAS}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VCG}
+T {COMMON-CENTROID HALVES} 0 1950 0 0 0.4 0.4 {}
+T {Each matched device is two instances, so the mismatch run draws both halves.} 0 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=MPPB W=15 L=0.5 nf=3}
+C {lab_pin.sym} 920 1970 0 1 {name=l300 lab=VDD}
+C {lab_pin.sym} 880 2000 0 0 {name=l301 lab=PBIAS}
+C {lab_pin.sym} 920 2030 0 1 {name=l302 lab=TANKP}
+C {lab_pin.sym} 920 2000 0 1 {name=l303 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MPNB W=15 L=0.5 nf=3}
+C {lab_pin.sym} 1220 1970 0 1 {name=l304 lab=VDD}
+C {lab_pin.sym} 1180 2000 0 0 {name=l305 lab=PBIAS}
+C {lab_pin.sym} 1220 2030 0 1 {name=l306 lab=TANKN}
+C {lab_pin.sym} 1220 2000 0 1 {name=l307 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2600 0 0 {name=M2PB W=3.75 L=0.15 nf=1}
+C {lab_pin.sym} 20 2570 0 1 {name=l308 lab=TANKP}
+C {lab_pin.sym} -20 2600 0 0 {name=l309 lab=VCG}
+C {lab_pin.sym} 20 2630 0 1 {name=l310 lab=S2P}
+C {lab_pin.sym} 20 2600 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2600 0 0 {name=M1PB W=15 L=0.15 nf=3}
+C {lab_pin.sym} 820 2570 0 1 {name=l312 lab=INTP}
+C {lab_pin.sym} 780 2600 0 0 {name=l313 lab=GP}
+C {lab_pin.sym} 820 2630 0 1 {name=l314 lab=S1P}
+C {lab_pin.sym} 820 2600 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=M2NB W=3.75 L=0.15 nf=1}
+C {lab_pin.sym} 20 2970 0 1 {name=l316 lab=TANKN}
+C {lab_pin.sym} -20 3000 0 0 {name=l317 lab=VCG}
+C {lab_pin.sym} 20 3030 0 1 {name=l318 lab=S2N}
+C {lab_pin.sym} 20 3000 0 1 {name=l319 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3000 0 0 {name=M1NB W=15 L=0.15 nf=3}
+C {lab_pin.sym} 820 2970 0 1 {name=l320 lab=INTN}
+C {lab_pin.sym} 780 3000 0 0 {name=l321 lab=GN}
+C {lab_pin.sym} 820 3030 0 1 {name=l322 lab=S1N}
+C {lab_pin.sym} 820 3000 0 1 {name=l323 lab=VSS}
