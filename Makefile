@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/iglint.toml
 HOME ?= /tmp/iglint-home
 
-.PHONY: all setup netlists test wake tuning sleep gyrator_ac signoff check clean
+.PHONY: all setup netlists test wake tuning sleep gyrator_ac stability signoff check clean
 
 all: netlists
 
@@ -28,6 +28,19 @@ test:
 
 wake tuning sleep gyrator_ac: setup netlists
 	signoff sim $(CONFIG) $@ --corner tt
+
+# The plain loop's netlist shorts RF, so its Q is the gyrator's without the loop delay.
+build/plain/resonator.spice: build/netlist/resonator.spice
+	@mkdir -p $(dir $@)
+	sed -E 's/^XRF([PN]) (G[PN]) (TANK[PN]) VSS sky130_fd_pr__res_high_po .*/RF\1 \2 \3 1m/' $< > $@
+	@test $$(grep -c '^RF[PN] ' $@) = 2 || { echo "RF not found in $<"; rm -f $@; exit 1; }
+
+stability: setup netlists build/plain/resonator.spice
+	rm -rf build/stability
+	signoff sim benches/stability.toml gyrator_raw -j 4 --out build/stability/real
+	signoff sim benches/stability.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
+	python3 -m iglint.stability build/stability/real/spec/gyrator_raw build/stability/plain/spec/gyrator_raw > build/stability/gyrator.md; \
+	status=$$?; cat build/stability/gyrator.md; exit $$status
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -17,26 +17,26 @@ C {lab_pin.sym} 280 -300 0 0 {name=l6 lab=IGYR}
 C {lab_pin.sym} 320 -270 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 320 -300 0 1 {name=l8 lab=VSS}
 T {1:1 copy of IGYR} 340 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP0 W=8 L=0.5 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MP0 W=12 L=0.5 nf=2}
 C {lab_pin.sym} 620 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 -300 0 0 {name=l10 lab=PBIAS}
 C {lab_pin.sym} 620 -270 0 1 {name=l11 lab=PBIAS}
 C {lab_pin.sym} 620 -300 0 1 {name=l12 lab=VDD}
-T {pmos reference, unit W 8} 640 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPPA W=15 L=0.5 nf=3}
+T {pmos reference, unit W 12, wide so the sources keep 0.2 V of saturation margin at ss_cold} 640 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MPPA W=22.5 L=0.5 nf=3}
 C {lab_pin.sym} 920 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l14 lab=PBIAS}
 C {lab_pin.sym} 920 -270 0 1 {name=l15 lab=TANKP}
 C {lab_pin.sym} 920 -300 0 1 {name=l16 lab=VDD}
 T {half of 3.75 x IGYR, twin MPPB} 940 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MPNA W=15 L=0.5 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MPNA W=22.5 L=0.5 nf=3}
 C {lab_pin.sym} 1220 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l18 lab=PBIAS}
 C {lab_pin.sym} 1220 -270 0 1 {name=l19 lab=TANKN}
 C {lab_pin.sym} 1220 -300 0 1 {name=l20 lab=VDD}
 T {half of 3.75 x IGYR, twin MPNB} 1240 -290 0 0 0.2 0.2 {}
 T {CG GATE REPLICA} 0 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR W=2.5 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR W=3.75 L=0.5 nf=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=PBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=VCG}
@@ -147,34 +147,34 @@ C {lab_pin.sym} 20 1280 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l87 lab=VSS}
 T {switch driver} 40 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1100 0 0 {name=MSAP W=4 L=0.15 nf=1}
-C {lab_pin.sym} 320 1070 0 1 {name=l88 lab=TANKP}
+C {lab_pin.sym} 320 1070 0 1 {name=l88 lab=KAP}
 C {lab_pin.sym} 280 1100 0 0 {name=l89 lab=BANDB}
-C {lab_pin.sym} 320 1130 0 1 {name=l90 lab=KAP}
+C {lab_pin.sym} 320 1130 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 320 1100 0 1 {name=l91 lab=VSS}
-T {Ron well under the bank's reactance} 340 1110 0 0 0.2 0.2 {}
+T {switch on the bottom plate, so its source is at VSS and it gets the whole supply as drive} 340 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CKAP W=7.3 L=7.3}
-C {lab_pin.sym} 300 1170 0 1 {name=l92 lab=KAP}
-C {lab_pin.sym} 300 1230 0 1 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MDAP W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 320 1270 0 1 {name=l94 lab=KAP}
-C {lab_pin.sym} 280 1300 0 0 {name=l95 lab=BAND}
-C {lab_pin.sym} 320 1330 0 1 {name=l96 lab=VSS}
-C {lab_pin.sym} 320 1300 0 1 {name=l97 lab=VSS}
-T {keeps the idle plate at VSS} 340 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 1170 0 1 {name=l92 lab=TANKP}
+C {lab_pin.sym} 300 1230 0 1 {name=l93 lab=KAP}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MDAP W=0.42 L=8 nf=1}
+C {lab_pin.sym} 320 1270 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 280 1300 0 0 {name=l95 lab=BANDB}
+C {lab_pin.sym} 320 1330 0 1 {name=l96 lab=KAP}
+C {lab_pin.sym} 320 1300 0 1 {name=l97 lab=VDD}
+T {holds the idle plate at VDD, weak so it adds little loss in the high band} 340 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MSGP W=4 L=0.15 nf=1}
-C {lab_pin.sym} 620 1070 0 1 {name=l98 lab=GP}
+C {lab_pin.sym} 620 1070 0 1 {name=l98 lab=KGP}
 C {lab_pin.sym} 580 1100 0 0 {name=l99 lab=BANDB}
-C {lab_pin.sym} 620 1130 0 1 {name=l100 lab=KGP}
+C {lab_pin.sym} 620 1130 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 620 1100 0 1 {name=l101 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=CKGP W=7.3 L=7.3}
-C {lab_pin.sym} 600 1170 0 1 {name=l102 lab=KGP}
-C {lab_pin.sym} 600 1230 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=MDGP W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 620 1270 0 1 {name=l104 lab=KGP}
-C {lab_pin.sym} 580 1300 0 0 {name=l105 lab=BAND}
-C {lab_pin.sym} 620 1330 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 620 1300 0 1 {name=l107 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=MSBP W=8 L=0.15 nf=2}
+C {lab_pin.sym} 600 1170 0 1 {name=l102 lab=GP}
+C {lab_pin.sym} 600 1230 0 1 {name=l103 lab=KGP}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MDGP W=0.42 L=8 nf=1}
+C {lab_pin.sym} 620 1270 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 580 1300 0 0 {name=l105 lab=BANDB}
+C {lab_pin.sym} 620 1330 0 1 {name=l106 lab=KGP}
+C {lab_pin.sym} 620 1300 0 1 {name=l107 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1100 0 0 {name=MSBP W=24 L=0.15 nf=6}
 C {lab_pin.sym} 920 1070 0 1 {name=l108 lab=INTP}
 C {lab_pin.sym} 880 1100 0 0 {name=l109 lab=BANDB}
 C {lab_pin.sym} 920 1130 0 1 {name=l110 lab=KBP}
@@ -188,32 +188,32 @@ C {lab_pin.sym} 880 1300 0 0 {name=l115 lab=BAND}
 C {lab_pin.sym} 920 1330 0 1 {name=l116 lab=VSS}
 C {lab_pin.sym} 920 1300 0 1 {name=l117 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MSAN W=4 L=0.15 nf=1}
-C {lab_pin.sym} 320 1470 0 1 {name=l118 lab=TANKN}
+C {lab_pin.sym} 320 1470 0 1 {name=l118 lab=KAN}
 C {lab_pin.sym} 280 1500 0 0 {name=l119 lab=BANDB}
-C {lab_pin.sym} 320 1530 0 1 {name=l120 lab=KAN}
+C {lab_pin.sym} 320 1530 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 320 1500 0 1 {name=l121 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=CKAN W=7.3 L=7.3}
-C {lab_pin.sym} 300 1570 0 1 {name=l122 lab=KAN}
-C {lab_pin.sym} 300 1630 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=MDAN W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 320 1670 0 1 {name=l124 lab=KAN}
-C {lab_pin.sym} 280 1700 0 0 {name=l125 lab=BAND}
-C {lab_pin.sym} 320 1730 0 1 {name=l126 lab=VSS}
-C {lab_pin.sym} 320 1700 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 300 1570 0 1 {name=l122 lab=TANKN}
+C {lab_pin.sym} 300 1630 0 1 {name=l123 lab=KAN}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MDAN W=0.42 L=8 nf=1}
+C {lab_pin.sym} 320 1670 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 280 1700 0 0 {name=l125 lab=BANDB}
+C {lab_pin.sym} 320 1730 0 1 {name=l126 lab=KAN}
+C {lab_pin.sym} 320 1700 0 1 {name=l127 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MSGN W=4 L=0.15 nf=1}
-C {lab_pin.sym} 620 1470 0 1 {name=l128 lab=GN}
+C {lab_pin.sym} 620 1470 0 1 {name=l128 lab=KGN}
 C {lab_pin.sym} 580 1500 0 0 {name=l129 lab=BANDB}
-C {lab_pin.sym} 620 1530 0 1 {name=l130 lab=KGN}
+C {lab_pin.sym} 620 1530 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 620 1500 0 1 {name=l131 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=CKGN W=7.3 L=7.3}
-C {lab_pin.sym} 600 1570 0 1 {name=l132 lab=KGN}
-C {lab_pin.sym} 600 1630 0 1 {name=l133 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1700 0 0 {name=MDGN W=0.42 L=0.15 nf=1}
-C {lab_pin.sym} 620 1670 0 1 {name=l134 lab=KGN}
-C {lab_pin.sym} 580 1700 0 0 {name=l135 lab=BAND}
-C {lab_pin.sym} 620 1730 0 1 {name=l136 lab=VSS}
-C {lab_pin.sym} 620 1700 0 1 {name=l137 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MSBN W=8 L=0.15 nf=2}
+C {lab_pin.sym} 600 1570 0 1 {name=l132 lab=GN}
+C {lab_pin.sym} 600 1630 0 1 {name=l133 lab=KGN}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=MDGN W=0.42 L=8 nf=1}
+C {lab_pin.sym} 620 1670 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 580 1700 0 0 {name=l135 lab=BANDB}
+C {lab_pin.sym} 620 1730 0 1 {name=l136 lab=KGN}
+C {lab_pin.sym} 620 1700 0 1 {name=l137 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MSBN W=24 L=0.15 nf=6}
 C {lab_pin.sym} 920 1470 0 1 {name=l138 lab=INTN}
 C {lab_pin.sym} 880 1500 0 0 {name=l139 lab=BANDB}
 C {lab_pin.sym} 920 1530 0 1 {name=l140 lab=KBN}
@@ -239,12 +239,12 @@ C {iopin.sym} -400 -220 0 0 {name=p10 lab=PBIAS}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VCG}
 T {COMMON-CENTROID HALVES} 0 1950 0 0 0.4 0.4 {}
 T {Each matched device is two instances, so the mismatch run draws both halves.} 0 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=MPPB W=15 L=0.5 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2000 0 0 {name=MPPB W=22.5 L=0.5 nf=3}
 C {lab_pin.sym} 920 1970 0 1 {name=l300 lab=VDD}
 C {lab_pin.sym} 880 2000 0 0 {name=l301 lab=PBIAS}
 C {lab_pin.sym} 920 2030 0 1 {name=l302 lab=TANKP}
 C {lab_pin.sym} 920 2000 0 1 {name=l303 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MPNB W=15 L=0.5 nf=3}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2000 0 0 {name=MPNB W=22.5 L=0.5 nf=3}
 C {lab_pin.sym} 1220 1970 0 1 {name=l304 lab=VDD}
 C {lab_pin.sym} 1180 2000 0 0 {name=l305 lab=PBIAS}
 C {lab_pin.sym} 1220 2030 0 1 {name=l306 lab=TANKN}
