@@ -37,8 +37,8 @@ build/plain/resonator.spice: build/netlist/resonator.spice
 
 stability: setup netlists build/plain/resonator.spice
 	rm -rf build/stability
-	signoff sim benches/stability.toml gyrator_raw -j 4 --out build/stability/real
-	signoff sim benches/stability.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
+	signoff sim benches/corners.toml gyrator_raw -j 4 --out build/stability/real
+	signoff sim benches/corners.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
 	python3 -m iglint.stability build/stability/real/spec/gyrator_raw build/stability/plain/spec/gyrator_raw > build/stability/gyrator.md; \
 	status=$$?; cat build/stability/gyrator.md; exit $$status
 

@@ -117,13 +117,13 @@ C {lab_pin.sym} 1380 100 0 0 {name=l61 lab=GATEN}
 C {lab_pin.sym} 1420 130 0 1 {name=l62 lab=TAIL1}
 C {lab_pin.sym} 1420 100 0 1 {name=l63 lab=VSS}
 T {as M1P} 1560 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=M3P L=0.15 W=0.62 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 300 0 0 {name=M3P L=0.15 W=0.62 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 1 {name=l64 lab=MIDP}
 C {lab_pin.sym} 1380 300 0 0 {name=l65 lab=GATEP}
 C {lab_pin.sym} 1420 330 0 1 {name=l66 lab=MIDP}
 C {lab_pin.sym} 1420 300 0 1 {name=l67 lab=VSS}
-T {overlap cap to the in-phase output, cuts 2 to 3 fF from the input; larger makes the input conductance negative} 1560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 500 0 0 {name=M3N L=0.15 W=0.62 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {overlap cap to the in-phase output, cancels part of M1P Cgd; three fingers made the input conductance negative above 1.5 GHz} 1560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 500 0 0 {name=M3N L=0.15 W=0.62 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l68 lab=MIDN}
 C {lab_pin.sym} 1380 500 0 0 {name=l69 lab=GATEN}
 C {lab_pin.sym} 1420 530 0 1 {name=l70 lab=MIDN}
