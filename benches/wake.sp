@@ -49,7 +49,7 @@ foreach case 1 2 3 4 5
     set tag = c7_v1500
   end
   reset
-  tran 5p 160n 0 5p
+  tran 10p 160n 0 10p
   let tankp = v(xdut.tankp)
   let tankn = v(xdut.tankn)
   let ibias = v(xdut.xres.xr) - v(xdut.irep)

@@ -22,7 +22,9 @@ LEVELS = (0.3, 0.9, 1.5)  # VTUNE steps, V
 LEVEL_TOLERANCE = 0.05  # V
 RAIL_BAND = 0.1  # of the CODE high level
 MIN_POINT = 10 * NS
-MIN_HALF_CYCLES = 3  # per half of the measured window
+MEASURE = 24 * NS  # the end of each point; what comes before it is settling
+MIN_SETTLE = 5 * NS
+MIN_HALF_CYCLES = 2  # per half of the measured window
 MIN_SWING = 10e-3  # V
 STEADY = 0.005
 
@@ -100,8 +102,13 @@ def rate(edges):
 
 
 def measure_point(time, output, current, point):
-    """Measure one point over the second half of its interval."""
-    start = (point.start + point.stop) / 2
+    """Measure one point over the last MEASURE of its interval."""
+    if point.stop - point.start < MEASURE + MIN_SETTLE:
+        raise MeasureError(
+            f"{point.title}: {(point.stop - point.start) / NS:.1f} ns long, at least "
+            f"{(MEASURE + MIN_SETTLE) / NS:.0f} ns needed to settle and measure"
+        )
+    start = point.stop - MEASURE
     middle = (start + point.stop) / 2
 
     low = max(np.searchsorted(time, start) - 1, 0)

@@ -6,6 +6,7 @@ import pytest
 from benchdata import (
     FAULTS,
     LEVELS,
+    NS,
     default_order,
     parse_figures,
     tuning_columns,
@@ -124,7 +125,7 @@ def test_repeated_point_fails(tmp_path, capsys):
     order = default_order() + [(0, 0.3)]
     code, figures, error = run_tuning(tmp_path, capsys, order=order)
     assert code == 1
-    assert re.search(r"code 0 at vtune 0\.3 V \(720\.\d to 750\.0 ns\) repeats a point", error), error
+    assert re.search(r"code 0 at vtune 0\.3 V \(912\.\d to 950\.0 ns\) repeats a point", error), error
 
 
 def test_point_without_oscillation_fails(tmp_path, capsys):
@@ -161,7 +162,7 @@ def test_unsteady_point_fails(tmp_path, capsys, key):
     code, figures, error = run_tuning(tmp_path, capsys, drift={key: 0.04})
     assert code == 1
     assert figures == {}
-    pattern = rf"code {key[0]} at vtune {key[1]} V \(.*\): not steady, frequency moves (0\.9|1\.0)\d%"
+    pattern = rf"code {key[0]} at vtune {key[1]} V \(.*\): not steady, frequency moves 1\.[23]\d%"
     assert re.search(pattern, error), error
 
 
@@ -186,3 +187,9 @@ def test_tuning_refuses_bad_data(tmp_path, capsys, fault):
     output = capsys.readouterr()
     assert output.out == ""
     assert re.search(FAULTS[fault].format(column=column), output.err), output.err
+
+
+def test_point_too_short_to_settle_fails(tmp_path, capsys):
+    code, figures, error = run_tuning(tmp_path, capsys, length=27 * NS)
+    assert code == 1
+    assert re.search(r"code 0 at vtune 0\.3 V \(.*\): 2\d\.\d ns long, at least 29 ns needed", error), error
