@@ -15,6 +15,18 @@ vc2 code2_src 0 {bit2*vdd}
 rc2 code2_src code2 500
 vtune_src vtune_src 0 {vtune}
 
+* LINEAR RANGE
+* Two copies of the resonator at the DUT's own bias replay its tank voltage, one whole and
+* one at a tenth of the differential swing, and their port currents show the compression.
+elin_igyr lin_igyr 0 xdut.igyr 0 1
+elin_irep lin_irep 0 xdut.irep 0 1
+elinp linp 0 xdut.tankp 0 1
+elinn linn 0 xdut.tankn 0 1
+bsmlp smlp 0 v = (v(xdut.tankp) + v(xdut.tankn)) / 2 + 0.05 * (v(xdut.tankp) - v(xdut.tankn))
+bsmln smln 0 v = (v(xdut.tankp) + v(xdut.tankn)) / 2 - 0.05 * (v(xdut.tankp) - v(xdut.tankn))
+xlin vdd 0 linp linn lin_intp lin_intn lin_igyr lin_irep band lin_pbias lin_vcg resonator
+xsml vdd 0 smlp smln sml_intp sml_intn lin_igyr lin_irep band sml_pbias sml_vcg resonator
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -56,7 +68,9 @@ foreach case 1 2 3 4 5
   let en = v(en)
   let lop = v(lop)
   let lon = v(lon)
-  wrdata wake_{$tag}.txt en lop lon tankp tankn ibias
+  let ilarge = (i(elinp) - i(elinn)) / 2
+  let ismall = (i(bsmlp) - i(bsmln)) / 2
+  wrdata wake_{$tag}.txt en lop lon tankp tankn ibias ilarge ismall
   destroy all
 end
 .endc

@@ -1,3 +1,4 @@
+import math
 import sys
 
 import numpy as np
@@ -7,12 +8,13 @@ from iglint.waveform import (
     MeasureError,
     find_cycles,
     peak_to_peak,
+    phasor,
     run,
     single_edge,
     window_mean,
 )
 
-COLUMNS = ("en", "lop", "lon", "tankp", "tankn", "ibias")
+COLUMNS = ("en", "lop", "lon", "tankp", "tankn", "ibias", "ilarge", "ismall")
 
 MIN_RUN = 150e-9
 WINDOW = 20e-9  # final window, and the one before it for the settled check
@@ -23,6 +25,8 @@ RUNNING_CYCLES = 4
 BIAS_BAND = 0.01
 MIN_CYCLES = 20
 MIN_SWING = 10e-3  # V
+SMALL_SCALE = 0.1  # the small replay copy's share of the tank swing
+LINEAR_LIMIT = 0.10  # admittance change that bounds the gyrator's linear range
 
 
 def settle_index(period, swing, final_period, final_swing):
@@ -68,6 +72,25 @@ def bias_settle_time(time, bias, final):
     edge = final + np.sign(bias[last] - final) * band
     fraction = (edge - bias[last]) / (bias[last + 1] - bias[last])
     return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def compression(time, tank, large, small, start, stop, frequency):
+    """Relative change of the gyrator's port admittance between the whole and scaled swing.
+
+    The replay copies see the tank's voltage whole and at SMALL_SCALE, so the scaled one
+    reads the small-signal admittance at the oscillation frequency.
+    """
+    voltage = phasor(time, tank, start, stop, frequency)
+    if abs(voltage) == 0:
+        raise MeasureError("the tank has no swing at the oscillation frequency")
+    whole = phasor(time, large, start, stop, frequency) / voltage
+    scaled = phasor(time, small, start, stop, frequency) / (SMALL_SCALE * voltage)
+    if abs(scaled) == 0:
+        raise MeasureError("the small replay copy draws no current, so the fixture is broken")
+    change = abs(whole - scaled) / abs(scaled)
+    if change < 1e-9:
+        raise MeasureError("the replay copies agree exactly, so they do not carry the tank's swing")
+    return change
 
 
 def measure(table):
@@ -125,11 +148,18 @@ def measure(table):
     tank = table["tankp"] - table["tankn"]
     tank_swing = peak_to_peak(time, tank, cycles)[final].mean()
 
+    # linear range, where the change grows as the swing squared
+    first_final, last_final = cycles.start[final][0], cycles.stop[final][-1]
+    change = compression(time, tank, table["ilarge"], table["ismall"], first_final, last_final, 1 / final_period)
+    linear = tank_swing * math.sqrt(LINEAR_LIMIT / change)
+
     return [
         ("settle_ns", (settled_at - enable) / NS),
         ("swing_mvpp", final_swing * 1e3),
         ("bias_settle_ns", (bias_settled_at - enable) / NS),
         ("tank_swing_mvpp", tank_swing * 1e3),
+        ("tank_compression_pct", change * 100),
+        ("tank_linear_mvpp", linear * 1e3),
         ("freq_mhz", 1 / final_period / 1e6),
     ]
 

@@ -160,6 +160,15 @@ def window_mean(time, values, start, stop):
     return float(area / (stop - start))
 
 
+def phasor(time, values, start, stop, frequency):
+    """Complex amplitude of values at frequency over [start, stop], a whole number of cycles."""
+    inside = (time >= start) & (time <= stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    product = samples * np.exp(-2j * np.pi * frequency * points)
+    return complex(np.sum((product[1:] + product[:-1]) * np.diff(points)) / (stop - start))
+
+
 # CYCLES
 
 @dataclass

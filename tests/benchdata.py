@@ -64,6 +64,7 @@ def wake_columns(
     drift_frequency=0.0,
     bias_time=2 * NS,
     bias_ripple=0.0,
+    compression=0.02,
 ):
     """A start-up from EN: growing then limited sine at the outputs and the tank.
 
@@ -72,6 +73,8 @@ def wake_columns(
     fraction chirp and settle with chirp_time. drift and drift_frequency make the
     swing and the frequency creep by that fraction over the run. bias_ripple puts a
     ripple of that peak-to-peak fraction at twice the oscillation frequency on ibias.
+    The replay copies' currents follow a port admittance whose reactive part is larger
+    by the fraction compression in the whole copy than in the tenth-scale one.
     """
     time = time_grid(stop, 20e-12)
     after = np.clip(time - start, 0, None)
@@ -84,6 +87,12 @@ def wake_columns(
     tank = 1.5 * swing / 2 * envelope * np.sin(phase - 1.0)
     bias = np.where(time > enable, 0.5 * (1 - np.exp(-(time - enable) / bias_time)), 0.0)
     bias *= 1 + bias_ripple / 2 * envelope * np.sin(2 * phase)
+    # port admittance 0.2 mS + j1 mS, as current = G v + (B / w) dv/dt
+    conductance, susceptance = 0.2e-3, -1e-3
+    slope = np.gradient(tank, time)
+    omega = 2 * np.pi * frequency
+    large = conductance * tank + susceptance * (1 + compression) / omega * slope
+    small = 0.1 * (conductance * tank + susceptance / omega * slope)
     return {
         "time": time,
         "en": ramps(time, [0, VDD], [enable]),
@@ -92,6 +101,8 @@ def wake_columns(
         "tankp": 0.9 + tank / 2,
         "tankn": 0.9 - tank / 2,
         "ibias": bias,
+        "ilarge": large,
+        "ismall": small,
     }
 
 

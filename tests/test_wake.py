@@ -134,7 +134,7 @@ def test_every_failing_case_is_named(tmp_path, capsys):
 def test_wake_passes_near_the_limits(tmp_path, capsys, options):
     code, figures, error = run_wake(tmp_path, capsys, **options)
     assert code == 0, error
-    assert len(figures) == 5
+    assert len(figures) == 7
 
 
 @pytest.mark.parametrize("fault", FAULTS)
@@ -160,4 +160,24 @@ def test_wake_command_reads_signoff_dir(tmp_path):
     )
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["settle_ns", "swing_mvpp", "bias_settle_ns", "tank_swing_mvpp", "freq_mhz"]
+    assert names == [
+        "settle_ns", "swing_mvpp", "bias_settle_ns", "tank_swing_mvpp", "tank_compression_pct", "tank_linear_mvpp", "freq_mhz"
+    ]
+
+
+# LINEAR RANGE
+
+@pytest.mark.parametrize("compression", [0.02, 0.2])
+def test_linear_range_from_the_replay_copies(tmp_path, capsys, compression):
+    code, figures, error = run_wake(tmp_path, capsys, compression=compression)
+    assert code == 0, error
+    # the whole copy's susceptance is larger by the fraction compression, against |0.2 + j1| mS
+    change = compression * 1.0 / abs(0.2 + 1j)
+    assert figures["tank_compression_pct"] == [pytest.approx(100 * change, rel=0.02)]
+    assert figures["tank_linear_mvpp"] == [pytest.approx(900 * math.sqrt(0.1 / change), rel=0.02)]
+
+
+def test_replay_copies_that_agree_exactly_fail(tmp_path, capsys):
+    code, figures, error = run_wake(tmp_path, capsys, compression=0.0)
+    assert code == 1
+    assert "replay copies agree exactly" in error

@@ -61,3 +61,18 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: the hand-written first cut of biasgen named both the reference's sleep clamp and the IREP cascode XMRC, and ngspice gave no error.
 - Cause: the IREP output was added to the netlist by hand after the block was drawn.
 - Fix: the schematic names the cascode MREPC, and its netlist was compared device by device with the one that had been simulated.
+
+## Low-band banks on the tank and gate nodes barely switched on at the slow corners
+- Seen: in `make stability` (gyrator_ac with ideal bias, schematic) at ss_cold the low band's resonance jumped from 540 MHz at 45 uA to 935 MHz at 105 uA, and its tank Q fell to 0.7, while tt ran smoothly from 288 to 638 MHz.
+- Cause: the switches of the banks on A and on M1's gate sat between the node and the capacitor, with their sources at the tank's DC level (0.68 to 0.76 V at ss_cold). With body effect a 1.62 V gate left them about 0.1 V of overdrive, so the bank hung on a few kohm and faded out as the tank level rose with current.
+- Fix: each of those switches now sits on the capacitor's bottom plate with its source at VSS, and a weak PMOS (W=0.42 um, L=8 um) holds the idle plate at VDD in the high band. The B bank keeps its switch on the node side, because B sits near 0.2 V, and its switch was widened to 24 um. The low band at ss_cold now runs from 262 to 542 MHz over 20 to 105 uA with a tank Q of 2.1 to 4.7.
+
+## Buffer input conductance went negative above 1.5 GHz
+- Seen: the cmlbuf_stability bench (the buffer on the resonator's own impedance) read a smallest input conductance of -0.56 uS at ff_cold, -1.0 uS at ss_cold and -2.2 uS at ff_cold with high passives, between 1.5 and 2 GHz.
+- Cause: the first stage's neutralising devices M3P and M3N (three fingers of 0.62 um, each with two overlaps to the in-phase output) fed back more charge than M1P's Cgd takes at that frequency.
+- Fix: two fingers. The smallest input conductance from 0.1 to 3 GHz is now 2.6 to 3.9 uS at tt, ss_cold, ff_cold and ff_cold with high passives, and a kick into the tank dies away with no ringing left after 30 ns.
+
+## Tuning points took 60 ns each
+- Seen: the tuning sweep ran 1490 ns at a 5 ps step, about 10 minutes a band, and was most of the CI time.
+- Cause: each point got 60 ns and was measured over its second half, which was sized for the first landing's slow settling.
+- Fix: each point now gets 38 ns, the post measures its last 24 ns (at least two cycles in each half at 250 MHz) and leaves 14 ns to settle, and the step is 10 ps, which a known-answer test of the post holds to 0.5% in swing and 1e-4 in frequency at 1.6 GHz. A tuning run at tt now takes about 3 minutes.
