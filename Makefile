@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/iglint.toml
 HOME ?= /tmp/iglint-home
 
-.PHONY: all setup netlists test wake tuning sleep gyrator_ac stability signoff check clean
+.PHONY: all setup netlists test wake tuning sleep gyrator_ac stability crossings signoff check clean
 
 all: netlists
 
@@ -41,6 +41,17 @@ stability: setup netlists build/plain/resonator.spice
 	signoff sim benches/corners.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
 	python3 -m iglint.stability build/stability/real/spec/gyrator_raw build/stability/plain/spec/gyrator_raw > build/stability/gyrator.md; \
 	status=$$?; cat build/stability/gyrator.md; exit $$status
+
+# Each block's shortest bench at the crossing corners; the gyrator's are in make stability.
+CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_lowv_highrc
+CROSSING_BENCHES := cmlbuf_stability wake
+
+crossings: setup netlists
+	rm -rf build/crossings
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/corners.toml $(CROSSING_BENCHES) --corner $$corner -j 8 --out build/crossings/$$corner \
+			> build/crossings.$$corner.log 2>&1; echo "$$corner: exit $$?"; grep -E '^[a-z_]+ [a-z_]+:' build/crossings.$$corner.log; \
+	done
 
 signoff: netlists
 	signoff run $(CONFIG)
