@@ -83,11 +83,22 @@ C {lab_pin.sym} -20 200 0 0 {name=l54 lab=PULSE}
 C {lab_pin.sym} 20 230 0 1 {name=l55 lab=VCG}
 C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
 T {precharges VCG to a threshold below VDD} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=0.5 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=4 L=0.15 nf=1}
 C {lab_pin.sym} 320 170 0 1 {name=l57 lab=TANKN}
 C {lab_pin.sym} 280 200 0 0 {name=l58 lab=PULSE}
 C {lab_pin.sym} 320 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l60 lab=VSS}
+T {holds TANKN down against the boosted PMOS source} 340 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MPBS W=1 L=0.15 nf=1}
+C {lab_pin.sym} 620 170 0 1 {name=l200 lab=PBST}
+C {lab_pin.sym} 580 200 0 0 {name=l201 lab=PULSE}
+C {lab_pin.sym} 620 230 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 200 0 0 {name=RPB W=0.35 L=8}
+C {lab_pin.sym} 900 170 0 1 {name=l204 lab=PBIAS}
+C {lab_pin.sym} 900 230 0 1 {name=l205 lab=PBST}
+C {lab_pin.sym} 880 200 0 0 {name=l206 lab=VSS}
+T {8 kohm, about 100 uA more in the PBIAS diode during the pulse, so the tank and B nodes come up before IGYR} 920 210 0 0 0.2 0.2 {}
 T {SLEEP CLAMPS} 0 330 0 0 0.4 0.4 {}
 T {minimum size, off while running} 0 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MSPB W=0.42 L=0.15 nf=1}
