@@ -4,9 +4,12 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/iglint.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/resonator.gds
 HOME ?= /tmp/iglint-home
 
-.PHONY: all setup netlists test wake tuning sleep gyrator_ac stability crossings signoff check clean
+.PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings signoff check clean
 
 all: netlists
 
@@ -22,6 +25,18 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
+
+layout_png: doc/layout_resonator.png
+
+doc/layout_%.png: build/gds/%.gds doc/render_layout.py
+	klayout -zz -rd gds=$< -rd png=$@ -r doc/render_layout.py
 
 test:
 	python3 -m pytest -q tests
@@ -53,16 +68,21 @@ crossings: setup netlists
 			> build/crossings.$$corner.log 2>&1; echo "$$corner: exit $$?"; grep -E '^[a-z_]+ [a-z_]+:' build/crossings.$$corner.log; \
 	done
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# The whole check that CI runs: tests, then the sign-off, ending on its verdict.
-check: setup netlists test
-	@start=$$(date +%s); \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; verdict=$${PIPESTATUS[0]}; \
+# The whole check that CI runs: tests, then every sign-off configuration, ending on the verdicts.
+check: setup netlists layout test
+	@start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff.$$name.log; verdict=$${PIPESTATUS[0]}; \
+		[ $$verdict -eq 0 ] || status=$$verdict; \
+	done; \
 	echo; echo "== signoff/pending"; cat signoff/pending; echo; \
 	echo "sign-off time: $$(( $$(date +%s) - start )) s"; \
-	tail -n 1 build/signoff.log; exit $$verdict
+	for config in $(CONFIGS); do echo "$$config: $$(tail -n 1 build/signoff.$$(basename $$config .toml).log)"; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -9,10 +9,10 @@ xfs VDD VSS EN enb tankp tankn intp intn pbias pcas vcg faststart
 xbuf VDD VSS tankp tankn ibuf EN LOP LON cmlbuf
 
 * WIRE LOADS
-* Estimates until the core is extracted: 20 fF per 100 um of metal 2,
-* tank and bias routes about 60 um, the buffer output about 100 um.
-cw_tankp tankp VSS 12f
-cw_tankn tankn VSS 12f
+* Routes between blocks, 20 fF per 100 um of metal 2. The resonator's own wiring comes
+* from its extracted layout, so the tank keeps only its 30 um route to neggm and the buffer.
+cw_tankp tankp VSS 6f
+cw_tankn tankn VSS 6f
 cw_igyr igyr VSS 20f
 cw_ineg ineg VSS 20f
 cw_ibuf ibuf VSS 20f

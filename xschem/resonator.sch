@@ -99,10 +99,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 450 0 0 {name=CGP W=5.1 L=5.1}
 C {lab_pin.sym} 300 420 0 1 {name=l55 lab=GP}
 C {lab_pin.sym} 300 480 0 1 {name=l56 lab=VSS}
 T {53 fF} 320 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=CBP W=13 L=13}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=CBP1 W=6.41 L=6.41}
 C {lab_pin.sym} 600 420 0 1 {name=l57 lab=INTP}
 C {lab_pin.sym} 600 480 0 1 {name=l58 lab=VSS}
-T {345 fF, C_B over C_A sets Q} 620 460 0 0 0.2 0.2 {}
+T {345 fF in four units, C_B over C_A sets Q} 620 460 0 0 0.2 0.2 {}
 T {GYRATOR N} 0 580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=M2NA W=3.75 L=0.15 nf=1}
 C {lab_pin.sym} 20 670 0 1 {name=l59 lab=TANKN}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 0 880 0 1 {name=l75 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 850 0 0 {name=CGN W=5.1 L=5.1}
 C {lab_pin.sym} 300 820 0 1 {name=l76 lab=GN}
 C {lab_pin.sym} 300 880 0 1 {name=l77 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=CBN W=13 L=13}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=CBN1 W=6.41 L=6.41}
 C {lab_pin.sym} 600 820 0 1 {name=l78 lab=INTN}
 C {lab_pin.sym} 600 880 0 1 {name=l79 lab=VSS}
 T {LOW BAND BANKS} 0 980 0 0 0.4 0.4 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 280 1100 0 0 {name=l89 lab=BANDB}
 C {lab_pin.sym} 320 1130 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 320 1100 0 1 {name=l91 lab=VSS}
 T {switch on the bottom plate, so its source is at VSS and it gets the whole supply as drive} 340 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CKAP W=7.3 L=7.3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=CKAP1 W=5.11 L=5.11}
 C {lab_pin.sym} 300 1170 0 1 {name=l92 lab=TANKP}
 C {lab_pin.sym} 300 1230 0 1 {name=l93 lab=KAP}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=MDAP W=0.42 L=8 nf=1}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 620 1070 0 1 {name=l98 lab=KGP}
 C {lab_pin.sym} 580 1100 0 0 {name=l99 lab=BANDB}
 C {lab_pin.sym} 620 1130 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 620 1100 0 1 {name=l101 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=CKGP W=7.3 L=7.3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=CKGP1 W=5.11 L=5.11}
 C {lab_pin.sym} 600 1170 0 1 {name=l102 lab=GP}
 C {lab_pin.sym} 600 1230 0 1 {name=l103 lab=KGP}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MDGP W=0.42 L=8 nf=1}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 920 1070 0 1 {name=l108 lab=INTP}
 C {lab_pin.sym} 880 1100 0 0 {name=l109 lab=BANDB}
 C {lab_pin.sym} 920 1130 0 1 {name=l110 lab=KBP}
 C {lab_pin.sym} 920 1100 0 1 {name=l111 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CKBP W=14.5 L=14.5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CKBP1 W=7.16 L=7.16}
 C {lab_pin.sym} 900 1170 0 1 {name=l112 lab=KBP}
 C {lab_pin.sym} 900 1230 0 1 {name=l113 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MDBP W=0.42 L=0.15 nf=1}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 320 1470 0 1 {name=l118 lab=KAN}
 C {lab_pin.sym} 280 1500 0 0 {name=l119 lab=BANDB}
 C {lab_pin.sym} 320 1530 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 320 1500 0 1 {name=l121 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=CKAN W=7.3 L=7.3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=CKAN1 W=5.11 L=5.11}
 C {lab_pin.sym} 300 1570 0 1 {name=l122 lab=TANKN}
 C {lab_pin.sym} 300 1630 0 1 {name=l123 lab=KAN}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MDAN W=0.42 L=8 nf=1}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 620 1470 0 1 {name=l128 lab=KGN}
 C {lab_pin.sym} 580 1500 0 0 {name=l129 lab=BANDB}
 C {lab_pin.sym} 620 1530 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 620 1500 0 1 {name=l131 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=CKGN W=7.3 L=7.3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=CKGN1 W=5.11 L=5.11}
 C {lab_pin.sym} 600 1570 0 1 {name=l132 lab=GN}
 C {lab_pin.sym} 600 1630 0 1 {name=l133 lab=KGN}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1700 0 0 {name=MDGN W=0.42 L=8 nf=1}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 920 1470 0 1 {name=l138 lab=INTN}
 C {lab_pin.sym} 880 1500 0 0 {name=l139 lab=BANDB}
 C {lab_pin.sym} 920 1530 0 1 {name=l140 lab=KBN}
 C {lab_pin.sym} 920 1500 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CKBN W=14.5 L=14.5}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CKBN1 W=7.16 L=7.16}
 C {lab_pin.sym} 900 1570 0 1 {name=l142 lab=KBN}
 C {lab_pin.sym} 900 1630 0 1 {name=l143 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MDBN W=0.42 L=0.15 nf=1}
@@ -269,3 +269,53 @@ C {lab_pin.sym} 820 2970 0 1 {name=l320 lab=INTN}
 C {lab_pin.sym} 780 3000 0 0 {name=l321 lab=GN}
 C {lab_pin.sym} 820 3030 0 1 {name=l322 lab=S1N}
 C {lab_pin.sym} 820 3000 0 1 {name=l323 lab=VSS}
+T {MIM UNITS} 1600 -120 0 0 0.4 0.4 {}
+T {The larger capacitors are arrays of equal units, sized for the same total within 0.1% including the perimeter term.} 1600 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP2 W=6.41 L=6.41}
+C {lab_pin.sym} 1600 -30 0 1 {name=l400 lab=INTP}
+C {lab_pin.sym} 1600 30 0 1 {name=l401 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CBP3 W=6.41 L=6.41}
+C {lab_pin.sym} 1800 -30 0 1 {name=l402 lab=INTP}
+C {lab_pin.sym} 1800 30 0 1 {name=l403 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CBP4 W=6.41 L=6.41}
+C {lab_pin.sym} 2000 -30 0 1 {name=l404 lab=INTP}
+C {lab_pin.sym} 2000 30 0 1 {name=l405 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 150 0 0 {name=CBN2 W=6.41 L=6.41}
+C {lab_pin.sym} 1600 120 0 1 {name=l406 lab=INTN}
+C {lab_pin.sym} 1600 180 0 1 {name=l407 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=CBN3 W=6.41 L=6.41}
+C {lab_pin.sym} 1800 120 0 1 {name=l408 lab=INTN}
+C {lab_pin.sym} 1800 180 0 1 {name=l409 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 150 0 0 {name=CBN4 W=6.41 L=6.41}
+C {lab_pin.sym} 2000 120 0 1 {name=l410 lab=INTN}
+C {lab_pin.sym} 2000 180 0 1 {name=l411 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CKAP2 W=5.11 L=5.11}
+C {lab_pin.sym} 1600 270 0 1 {name=l412 lab=TANKP}
+C {lab_pin.sym} 1600 330 0 1 {name=l413 lab=KAP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 450 0 0 {name=CKAN2 W=5.11 L=5.11}
+C {lab_pin.sym} 1600 420 0 1 {name=l414 lab=TANKN}
+C {lab_pin.sym} 1600 480 0 1 {name=l415 lab=KAN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=CKGP2 W=5.11 L=5.11}
+C {lab_pin.sym} 1600 570 0 1 {name=l416 lab=GP}
+C {lab_pin.sym} 1600 630 0 1 {name=l417 lab=KGP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CKGN2 W=5.11 L=5.11}
+C {lab_pin.sym} 1600 720 0 1 {name=l418 lab=GN}
+C {lab_pin.sym} 1600 780 0 1 {name=l419 lab=KGN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CKBP2 W=7.16 L=7.16}
+C {lab_pin.sym} 1600 870 0 1 {name=l420 lab=KBP}
+C {lab_pin.sym} 1600 930 0 1 {name=l421 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=CKBP3 W=7.16 L=7.16}
+C {lab_pin.sym} 1800 870 0 1 {name=l422 lab=KBP}
+C {lab_pin.sym} 1800 930 0 1 {name=l423 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CKBP4 W=7.16 L=7.16}
+C {lab_pin.sym} 2000 870 0 1 {name=l424 lab=KBP}
+C {lab_pin.sym} 2000 930 0 1 {name=l425 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CKBN2 W=7.16 L=7.16}
+C {lab_pin.sym} 1600 1020 0 1 {name=l426 lab=KBN}
+C {lab_pin.sym} 1600 1080 0 1 {name=l427 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1050 0 0 {name=CKBN3 W=7.16 L=7.16}
+C {lab_pin.sym} 1800 1020 0 1 {name=l428 lab=KBN}
+C {lab_pin.sym} 1800 1080 0 1 {name=l429 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1050 0 0 {name=CKBN4 W=7.16 L=7.16}
+C {lab_pin.sym} 2000 1020 0 1 {name=l430 lab=KBN}
+C {lab_pin.sym} 2000 1080 0 1 {name=l431 lab=VSS}
