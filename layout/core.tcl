@@ -134,8 +134,12 @@ proc channel {name nets} {
 }
 
 proc track_y {channel net} {
-    set index [lsearch -exact $::channel_nets($channel) $net]
-    if {$index < 0} { error "net $net has no track in channel $channel" }
+    set index -1
+    foreach entry $::channel_nets($channel) {
+        incr index
+        if {$net in $entry} break
+    }
+    if {$net ni $entry} { error "net $net has no track in channel $channel" }
     return [expr {$::channel_top($channel) - $::margin - ($index + 0.5) * $::pitch}]
 }
 
@@ -296,6 +300,21 @@ proc mim {instance cell x y mirrored net {bottom VSS} {direction d}} {
     lappend ::pins($channel,$bottom) $bx
 }
 
+# A riser joins a net's tracks in the channels above and below its row on metal2,
+# so that the net needs no spine.
+proc riser {x y net} {
+    set x [on_grid $x]
+    lassign [row_channels $y] above below
+    set top [on_grid [track_y $above $net]]
+    set bottom [on_grid [track_y $below $net]]
+    via2 $x $top
+    via2 $x $bottom
+    rect metal2 [expr {$x - $::strap_width / 2}] $bottom [expr {$x + $::strap_width / 2}] $top
+    lappend ::pins($above,$net) $x
+    lappend ::pins($below,$net) $x
+    lappend ::risen $net
+}
+
 # ROWS
 # Items of a row are {kind instance cell mirrored terminals...}. Side items are
 # listed for the P side from the centre outwards, and the N side is their mirror.
@@ -338,13 +357,16 @@ proc units {name cell count args} {
 }
 
 proc item_width {item} {
+    if {[lindex $item 0] eq "riser"} { return 0.6 }
+    if {[lindex $item 0] eq "gap"} { return [lindex $item 4] }
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
     set extra [expr {[lindex $item 0] eq "mos" ? 0.7 : 0}]
-    if {[lindex $item 0] eq "mim" && [llength $item] > 5} { set extra 1.6 }
+    if {[lindex $item 0] eq "mim" && [llength $item] > 5} { set extra 0.8 }
     return [expr {$x2 - $x1 + 2 * $extra}]
 }
 
 proc item_height {item} {
+    if {[lindex $item 0] in {riser gap}} { return 0 }
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
     return [expr {$y2 - $y1}]
 }
@@ -424,6 +446,7 @@ proc draw_row {name} {
             mos { mos $instance $cell $x $y $mirrored {*}$terminals }
             res { resistor $instance $cell $x $y $mirrored {*}$terminals }
             mim { mim $instance $cell $x $y $mirrored {*}$terminals }
+            riser { riser $x $y {*}$terminals }
         }
     }
 }
@@ -474,6 +497,10 @@ proc route {} {
     }
     set near [expr {$near - 1.5}]
     set far [expr {$far - 1.5}]
+    set rail_level -1e9
+    foreach name [array names ::rail_top] {
+        set rail_level [expr {max($rail_level, $::row_y($name) + $::row_height($name) / 2)}]
+    }
 
     # spines
     set reach [dict create]
@@ -488,10 +515,10 @@ proc route {} {
     set slot(far) 0
     foreach net [lsort [dict keys $reach]] {
         set channels [dict get $reach $net]
-        if {[llength $channels] < 2 || $net in $n_side} continue
+        if {[llength $channels] < 2 || $net in $n_side || $net in $::risen} continue
         set zone($net) near
         foreach channel $channels {
-            if {$channel in {banks rail}} { set zone($net) far }
+            if {$channel eq "rail" || $::channel_top($channel) < $rail_level} { set zone($net) far }
         }
         incr slot($zone($net))
         lappend spined $net
@@ -552,6 +579,7 @@ proc route {} {
 proc begin_cell {name} {
     set ::channels {}
     set ::rows {}
+    set ::risen {}
     foreach table {channel_nets channel_top channel_bottom pins row_tap row_items row_span
                    row_height row_y row_bottom rail_top} {
         array unset ::$table
@@ -632,77 +660,83 @@ device resonator_bank_b cap_mim_m3_1 [list w $bank_b_unit l $bank_b_unit]
 load $build
 
 # channels, top to bottom, each listing its tracks from the top
-channel supply {VDD}
-channel bias {PBIAS BAND BANDB VCG VDD}
-channel drain {PBIAS BANDB KAP KAN KGP KGN TANKP TANKN VCG}
-channel source2 {S2R S2P S2N VSS GP GN BANDB INTP INTN KGP KGN}
-channel source1 {S1P S1N VSS}
-channel switch {INTP INTN KBP KBN BANDB BAND IGYR PBIAS VSS S2P S2N S1P S1N XR R2R_2 S2R}
-channel plate {VSS IREP R2R_1 R2R_3 INTP INTN VCG}
-channel banks {KBP KBN}
+# An empty track (-) keeps a tank, B or gate track away from its neighbours, and
+# the two sides' plates of a bank share a track, since one lies left of the centre
+# and the other right.
+channel top {BAND BANDB VCG PBIAS VDD}
+channel drain {{KGP KGN} {KAP KAN} - TANKN - TANKP}
+channel source2 {VCG S2P S2N VSS BANDB {KGP KGN} - GP - GN}
+channel intp {S1P S1N VSS - INTP - INTN}
+channel kb {BANDB BAND VSS VCG - {KBP KBN}}
+channel plate {XR R2R_2 S2R VSS VCG}
+channel tail {VSS IREP R2R_1 R2R_3 IGYR PBIAS BANDB BAND}
 
-# PMOS mirror and band inverter
-row bias_pmos n {
-    {mos MP0 resonator_mp0 0 {{VDD u} {PBIAS d} {VDD u}} {PBIAS d}}
-    {mos MPR resonator_mpr 0 {{VDD u} {VCG d}} {PBIAS d}}
-    {mos MIBP resonator_mibp 0 {{VDD u} {BANDB d}} {BAND d}}
-}
-
-# PMOS sources, ABBA with dummies, and the idle-plate holds of the switched banks
+# PMOS sources, ABBA with dummies, beside their mirror and the band inverter, and
+# the idle-plate holds of the switched banks
+# Every strap of this row leaves upwards, so that the bias nets stay off the tank's
+# channel. A source's gate link runs beside a VDD stripe rather than a tank stripe.
 row sources n {
+    {mos MP0 resonator_mp0 0 {{VDD u} {PBIAS u} {VDD u}} {PBIAS u}}
     {mos DPL resonator_source_dummy 0 {{VDD u} {VDD u}} {VDD u}}
-    {mos MPPA resonator_source 0 {{VDD u} {TANKP d} {VDD u} {TANKP d}} {PBIAS d}}
-    {mos MPNA resonator_source 0 {{VDD u} {TANKN d} {VDD u} {TANKN d}} {PBIAS d}}
-    {mos MPNB resonator_source 1 {{VDD u} {TANKN d} {VDD u} {TANKN d}} {PBIAS d}}
-    {mos MPPB resonator_source 1 {{VDD u} {TANKP d} {VDD u} {TANKP d}} {PBIAS d}}
+    {mos MPPA resonator_source 0 {{TANKP d} {VDD u} {TANKP d} {VDD u}} {PBIAS u}}
+    {mos MPNA resonator_source 0 {{TANKN d} {VDD u} {TANKN d} {VDD u}} {PBIAS u}}
+    {mos MPNB resonator_source 1 {{TANKN d} {VDD u} {TANKN d} {VDD u}} {PBIAS u}}
+    {mos MPPB resonator_source 1 {{TANKP d} {VDD u} {TANKP d} {VDD u}} {PBIAS u}}
     {mos DPR resonator_source_dummy 1 {{VDD u} {VDD u}} {VDD u}}
+    {mos MPR resonator_mpr 0 {{VDD u} {VCG u}} {PBIAS u}}
+    {mos MIBP resonator_mibp 0 {{VDD u} {BANDB u}} {BAND u}}
 } {
-    {mos MDAP resonator_hold 0 {{VDD u} {KAP d}} {BANDB d}}
-    {mos MDGP resonator_hold 0 {{VDD u} {KGP d}} {BANDB d}}
+    {mos MDAP resonator_hold 0 {{VDD u} {KAP d}} {BANDB u}}
+    {mos MDGP resonator_hold 0 {{VDD u} {KGP d}} {BANDB u}}
 }
 
-# common-gate M2, ABBA with dummies, and its replica
+# common-gate M2, ABBA with dummies
 # RF, the tank MIM and its switched bank sit beside M2, so that the tank node and
-# the bank's floating plate each stay on one track.
+# the bank's floating plate each stay on one track. The riser brings the gate
+# bank's plate up to its hold without a spine.
 row common_gate p {
     {mos D2L resonator_m2_dummy 0 {{VSS d} {VSS d}} {VSS d}}
-    {mos M2PA resonator_m2 0 {{TANKP u} {S2P d}} {VCG u}}
-    {mos M2NA resonator_m2 0 {{TANKN u} {S2N d}} {VCG u}}
-    {mos M2NB resonator_m2 1 {{TANKN u} {S2N d}} {VCG u}}
-    {mos M2PB resonator_m2 1 {{TANKP u} {S2P d}} {VCG u}}
+    {mos M2PA resonator_m2 0 {{TANKP u} {S2P d}} {VCG d}}
+    {mos M2NA resonator_m2 0 {{TANKN u} {S2N d}} {VCG d}}
+    {mos M2NB resonator_m2 1 {{TANKN u} {S2N d}} {VCG d}}
+    {mos M2PB resonator_m2 1 {{TANKP u} {S2P d}} {VCG d}}
     {mos D2R resonator_m2_dummy 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{res RFP resonator_rf 0 TANKP GP}} \
-    {{mim CAP resonator_cap_a 0 TANKP VSS}} \
+    {{mim CAP resonator_cap_a 1 TANKP VSS}} \
     [units CKAP resonator_bank_a $bank_a_count TANKP KAP u] \
-    {{mos MSAP resonator_switch_a 0 {{KAP u} {VSS d}} {BANDB u}}}] {} {
-    {mos M2R resonator_m2r 0 {{VCG u} {S2R d}} {VCG u}}
-}
+    {{mos MSAP resonator_switch_a 0 {{KAP u} {VSS d}} {BANDB d}}} \
+    {{riser RKGP {} 0 KGP}}]
 
-# common-source M1, ABBA with dummies, beside the gate node's MIM and bank
+# common-source M1, ABBA with dummies, beside the gate node's MIM, its bank and R2
+# A gate link runs beside a source stripe rather than a B stripe.
 row common_source p {
     {mos D1L resonator_m1_dummy 0 {{VSS d} {VSS d}} {VSS d}}
-    {mos M1PA resonator_m1 0 {{S1P d} {INTP u} {S1P d} {INTP u}} {GP u}}
-    {mos M1NA resonator_m1 0 {{S1N d} {INTN u} {S1N d} {INTN u}} {GN u}}
-    {mos M1NB resonator_m1 1 {{S1N d} {INTN u} {S1N d} {INTN u}} {GN u}}
-    {mos M1PB resonator_m1 1 {{S1P d} {INTP u} {S1P d} {INTP u}} {GP u}}
+    {mos M1PA resonator_m1 0 {{INTP d} {S1P d} {INTP d} {S1P d}} {GP u}}
+    {mos M1NA resonator_m1 0 {{INTN d} {S1N d} {INTN d} {S1N d}} {GN u}}
+    {mos M1NB resonator_m1 1 {{INTN d} {S1N d} {INTN d} {S1N d}} {GN u}}
+    {mos M1PB resonator_m1 1 {{INTP d} {S1P d} {INTP d} {S1P d}} {GP u}}
     {mos D1R resonator_m1_dummy 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{mim CGP resonator_cap_g 0 GP VSS}} \
     [units CKGP resonator_bank_g $bank_g_count GP KGP u] \
-    {{mos MSGP resonator_switch_g 0 {{KGP u} {VSS d}} {BANDB u}}}]
+    {{mos MSGP resonator_switch_g 0 {{KGP u} {VSS d}} {BANDB u}}} \
+    {{res R2P resonator_r2 0 S2P INTP}}]
 
-# bias mirror and band switches
-row switches p {
-    {mos MN0 resonator_mn0 0 {{VSS d} {IGYR d} {VSS d}} {IGYR d}}
-    {mos MN1 resonator_mn0 0 {{VSS d} {PBIAS d} {VSS d}} {IGYR d}}
-    {mos MIBN resonator_mibn 0 {{VSS d} {BANDB d}} {BAND d}}
-} {
-    {mos MSBP resonator_switch_b 0 {{KBP d} {INTP d} {KBP d} {INTP d} {KBP d} {INTP d} {KBP d}} {BANDB d}}
-    {mos MDBP resonator_idle 0 {{KBP d} {VSS d}} {BAND d}}
-}
+# R1, and the B node's switch and MIM right under M1
+row b_nodes p {
+    {res R1P resonator_r1 0 S1P VSS}
+    {res R1N resonator_r1 1 S1N VSS}
+} [concat \
+    {{mos MSBP resonator_switch_b 0 {{KBP d} {INTP u} {KBP d} {INTP u} {KBP d} {INTP u} {KBP d}} {BANDB d}}} \
+    {{mos MDBP resonator_idle 0 {{KBP d} {VSS d}} {BAND d}}} \
+    [units CBP resonator_cap_b $cap_b_count INTP VSS d]]
 
-# resistors
+# switched B bank and the VCG MIM
+# The gap keeps the first unit's plate contact off the switch's straps.
+row b_banks rail {{mim CCG resonator_cap_cg 0 VCG}} [concat {{gap GBP {} 0 2.0}} [units CKBP resonator_bank_b $bank_b_count KBP]]
+
+# bias resistors, the VCG replica, the bias mirror and the band inverter
 # R2R is drawn as equal segments in series to keep the row short, and LVS merges them.
 set r2r_row {{res RXR resonator_rxr 0 XR IREP}}
 set previous XR
@@ -715,20 +749,17 @@ for {set i 1} {$i <= $r2r_segments} {incr i} {
     }
     set previous $next
 }
+lappend r2r_row {mos M2R resonator_m2r 0 {{VCG u} {S2R u}} {VCG u}}
 lappend r2r_row {res RCR resonator_rcr 0 VSS IREP}
-row resistors p $r2r_row {
-    {res R2P resonator_r2 0 S2P INTP}
-    {res R1P resonator_r1 0 S1P VSS}
-}
+lappend r2r_row {mos MN0 resonator_mn0 0 {{VSS d} {IGYR d} {VSS d}} {IGYR d}}
+lappend r2r_row {mos MN1 resonator_mn0 0 {{VSS d} {PBIAS d} {VSS d}} {IGYR d}}
+lappend r2r_row {mos MIBN resonator_mibn 0 {{VSS d} {BANDB d}} {BAND d}}
+row resistors p $r2r_row
 
-# MIM capacitors of the B nodes and their banks
-row b_caps rail {{mim CCG resonator_cap_cg 0 VCG}} [units CBP resonator_cap_b $cap_b_count INTP]
-row b_banks rail {} [units CKBP resonator_bank_b $bank_b_count KBP]
-
-finish_cell {supply bias_pmos bias sources drain common_gate source2 common_source source1
-             switches switch resistors plate b_caps banks b_banks} {
-    VDD supply VSS source2 TANKP drain TANKN drain INTP source2 INTN source2
-    IGYR switch IREP plate BAND bias PBIAS bias VCG drain
+finish_cell {top sources drain common_gate source2 common_source intp
+             b_nodes kb b_banks plate resistors tail} {
+    VDD top VSS source2 TANKP drain TANKN drain INTP intp INTN intp
+    IGYR tail IREP tail BAND top PBIAS top VCG source2
 }
 
 quit -noprompt
