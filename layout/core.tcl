@@ -483,10 +483,11 @@ proc draw_tap {name} {
 }
 
 # TRACKS AND SPINES
-# A net that reaches more than one channel gets metal4 spines, on the left for the
-# P side, on the right for the N side, and on both sides for shared nets. Nets that
-# stay above the MIM rows keep their spines beside the devices, and the others go
-# outside the MIM rows. Every track is given the length of its mirror image.
+# A net that reaches more than one channel, and has no riser, gets metal4 spines,
+# on the left for the P side, on the right for the N side, and on both sides for
+# shared nets. Nets that stay above the MIM rows keep their spines beside the
+# devices, and the others go outside the MIM rows. Every track is given the length
+# of its mirror image.
 proc route {} {
     set near 1e9
     set far 1e9
@@ -673,8 +674,8 @@ channel tail {VSS IREP R2R_1 R2R_3 IGYR PBIAS BANDB BAND}
 
 # PMOS sources, ABBA with dummies, beside their mirror and the band inverter, and
 # the idle-plate holds of the switched banks
-# Every strap of this row leaves upwards, so that the bias nets stay off the tank's
-# channel. A source's gate link runs beside a VDD stripe rather than a tank stripe.
+# Only the tank and hold drains leave downwards, so that the bias nets stay off the
+# tank's channel. A source's gate link runs beside a VDD stripe rather than a tank stripe.
 row sources n {
     {mos MP0 resonator_mp0 0 {{VDD u} {PBIAS u} {VDD u}} {PBIAS u}}
     {mos DPL resonator_source_dummy 0 {{VDD u} {VDD u}} {VDD u}}
