@@ -347,11 +347,11 @@ proc mirror_item {item} {
 }
 
 # The larger MIM capacitors are rows of equal units, named NAME1, NAME2 and so on.
-proc units {name cell count args} {
+proc units {name cell count mirrored args} {
     set items {}
     for {set i 1} {$i <= $count} {incr i} {
         regsub {P$} $name "P$i" unit
-        lappend items [list mim $unit $cell 0 {*}$args]
+        lappend items [list mim $unit $cell $mirrored {*}$args]
     }
     return $items
 }
@@ -705,7 +705,7 @@ row common_gate p {
 } [concat \
     {{res RFP resonator_rf 0 TANKP GP}} \
     {{mim CAP resonator_cap_a 1 TANKP VSS}} \
-    [units CKAP resonator_bank_a $bank_a_count TANKP KAP u] \
+    [units CKAP resonator_bank_a $bank_a_count 1 TANKP KAP u] \
     {{mos MSAP resonator_switch_a 0 {{KAP u} {VSS d}} {BANDB d}}} \
     {{riser RKGP {} 0 KGP}}]
 
@@ -719,10 +719,10 @@ row common_source p {
     {mos M1PB resonator_m1 1 {{INTP d} {S1P d} {INTP d} {S1P d}} {GP u}}
     {mos D1R resonator_m1_dummy 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
+    {{res R2P resonator_r2 0 S2P INTP}} \
     {{mim CGP resonator_cap_g 0 GP VSS}} \
-    [units CKGP resonator_bank_g $bank_g_count GP KGP u] \
-    {{mos MSGP resonator_switch_g 0 {{KGP u} {VSS d}} {BANDB u}}} \
-    {{res R2P resonator_r2 0 S2P INTP}}]
+    [units CKGP resonator_bank_g $bank_g_count 1 GP KGP u] \
+    {{mos MSGP resonator_switch_g 0 {{KGP u} {VSS d}} {BANDB u}}}]
 
 # R1, and the B node's switch and MIM right under M1
 row b_nodes p {
@@ -731,11 +731,11 @@ row b_nodes p {
 } [concat \
     {{mos MSBP resonator_switch_b 0 {{KBP d} {INTP u} {KBP d} {INTP u} {KBP d} {INTP u} {KBP d}} {BANDB d}}} \
     {{mos MDBP resonator_idle 0 {{KBP d} {VSS d}} {BAND d}}} \
-    [units CBP resonator_cap_b $cap_b_count INTP VSS d]]
+    [units CBP resonator_cap_b $cap_b_count 0 INTP VSS d]]
 
 # switched B bank and the VCG MIM
 # The gap keeps the first unit's plate contact off the switch's straps.
-row b_banks rail {{mim CCG resonator_cap_cg 0 VCG}} [concat {{gap GBP {} 0 2.0}} [units CKBP resonator_bank_b $bank_b_count KBP]]
+row b_banks rail {{mim CCG resonator_cap_cg 0 VCG}} [concat {{gap GBP {} 0 2.0}} [units CKBP resonator_bank_b $bank_b_count 0 KBP]]
 
 # bias resistors, the VCG replica, the bias mirror and the band inverter
 # R2R is drawn as equal segments in series to keep the row short, and LVS merges them.
