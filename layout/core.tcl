@@ -589,16 +589,16 @@ proc begin_cell {name} {
     set ::build ${name}_placed
 }
 
-proc port_label {net channel index} {
+proc net_label {net channel {index ""}} {
     set xs $::pins($channel,$net)
     set x [lindex [lsort -real $xs] 0]
     set y [track_y $channel $net]
     box values [fmt [expr {$x - 0.15}]] [fmt [expr {$y - 0.15}]] [fmt [expr {$x + 0.15}]] [fmt [expr {$y + 0.15}]]
     label $net c metal3
-    port make $index
+    if {$index ne ""} { port make $index }
 }
 
-proc finish_cell {order ports} {
+proc finish_cell {order ports labels} {
     stack $order
     foreach name $::rows { draw_row $name; draw_tap $name }
     route
@@ -608,9 +608,10 @@ proc finish_cell {order ports} {
 
     set index 1
     foreach {net channel} $ports {
-        port_label $net $channel $index
+        net_label $net $channel $index
         incr index
     }
+    foreach {net channel} $labels { net_label $net $channel }
 
     select top cell
     drc style drc(full)
@@ -757,10 +758,15 @@ lappend r2r_row {mos MN1 resonator_mn0 0 {{VSS d} {PBIAS d} {VSS d}} {IGYR d}}
 lappend r2r_row {mos MIBN resonator_mibn 0 {{VSS d} {BANDB d}} {BAND d}}
 row resistors p $r2r_row
 
+# ports, then inner labels
+# XR is probed by the wake bench, and LVS merges the resistors on either side of
+# it, so the extracted net keeps its name only through a label.
 finish_cell {top sources drain common_gate source2 common_source intp
              b_nodes kb b_banks plate resistors tail} {
     VDD top VSS source2 TANKP drain TANKN drain INTP intp INTN intp
     IGYR tail IREP tail BAND top PBIAS top VCG source2
+} {
+    XR plate
 }
 
 quit -noprompt
