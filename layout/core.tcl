@@ -38,7 +38,8 @@ set bank_b_unit 7.16
 set bank_b_count 4
 
 # GRID
-set pitch 1.0         ;# metal3 tracks and metal4 spines
+set pitch 1.0         ;# metal3 tracks
+set spine_pitch 2.0   ;# metal4 spines, one track left empty between them
 set track_width 0.4
 set strap_width 0.26
 set device_gap 1.2
@@ -358,7 +359,6 @@ proc units {name cell count mirrored args} {
 
 proc item_width {item} {
     if {[lindex $item 0] eq "riser"} { return 0.6 }
-    if {[lindex $item 0] eq "gap"} { return [lindex $item 4] }
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
     set extra [expr {[lindex $item 0] eq "mos" ? 0.7 : 0}]
     if {[lindex $item 0] eq "mim" && [llength $item] > 5} { set extra 0.8 }
@@ -366,7 +366,7 @@ proc item_width {item} {
 }
 
 proc item_height {item} {
-    if {[lindex $item 0] in {riser gap}} { return 0 }
+    if {[lindex $item 0] eq "riser"} { return 0 }
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
     return [expr {$y2 - $y1}]
 }
@@ -524,11 +524,11 @@ proc route {} {
         incr slot($zone($net))
         lappend spined $net
     }
-    set far [expr {min($far, $near - $slot(near) * $::pitch)}]
+    set far [expr {min($far, $near - $slot(near) * $::spine_pitch)}]
     set slot(near) 0
     set slot(far) 0
     foreach net $spined {
-        set x [expr {[set $zone($net)] - $slot($zone($net)) * $::pitch}]
+        set x [expr {[set $zone($net)] - $slot($zone($net)) * $::spine_pitch}]
         incr slot($zone($net))
         set partner [other_side $net]
         if {$partner eq $net} {
@@ -662,16 +662,17 @@ device resonator_bank_b cap_mim_m3_1 [list w $bank_b_unit l $bank_b_unit]
 load $build
 
 # channels, top to bottom, each listing its tracks from the top
-# An empty track (-) keeps a tank, B or gate track away from its neighbours, and
-# the two sides' plates of a bank share a track, since one lies left of the centre
-# and the other right.
-channel top {BAND BANDB VCG PBIAS VDD}
+# An empty track (-) keeps a tank, B, gate or bias track away from its neighbours,
+# and the two sides' plates of a bank share a track, since one lies left of the
+# centre and the other right. VCG and PBIAS run the full width, so their spacing
+# sets much of the bias settling time at wake-up.
+channel top {BAND BANDB - VCG - PBIAS - VDD}
 channel drain {{KGP KGN} {KAP KAN} - TANKN - TANKP}
 channel source2 {VCG S2P S2N VSS BANDB {KGP KGN} - GP - GN}
 channel intp {S1P S1N VSS - INTP - INTN}
-channel kb {BANDB BAND VSS VCG - {KBP KBN}}
-channel plate {XR R2R_2 S2R VSS VCG}
-channel tail {VSS IREP R2R_1 R2R_3 IGYR PBIAS BANDB BAND}
+channel kb {BANDB BAND VSS - VCG - {KBP KBN}}
+channel plate {XR R2R_2 S2R VSS - VCG}
+channel tail {VSS IREP R2R_1 R2R_3 IGYR - PBIAS - BANDB BAND}
 
 # PMOS sources, ABBA with dummies, beside their mirror and the band inverter, and
 # the idle-plate holds of the switched banks
@@ -734,11 +735,10 @@ row b_nodes p {
     {{mos MDBP resonator_idle 0 {{KBP d} {VSS d}} {BAND d}}} \
     [units CBP resonator_cap_b $cap_b_count 0 INTP VSS d]]
 
-# switched B bank and the VCG MIM
-# The gap keeps the first unit's plate contact off the switch's straps.
-row b_banks rail {{mim CCG resonator_cap_cg 0 VCG}} [concat {{gap GBP {} 0 2.0}} [units CKBP resonator_bank_b $bank_b_count 0 KBP]]
+# switched B bank
+row b_banks rail {} [units CKBP resonator_bank_b $bank_b_count 0 KBP]
 
-# bias resistors, the VCG replica, the bias mirror and the band inverter
+# bias resistors, the VCG replica and its MIM, the bias mirror and the band inverter
 # R2R is drawn as equal segments in series to keep the row short, and LVS merges them.
 set r2r_row {{res RXR resonator_rxr 0 XR IREP}}
 set previous XR
@@ -752,6 +752,7 @@ for {set i 1} {$i <= $r2r_segments} {incr i} {
     set previous $next
 }
 lappend r2r_row {mos M2R resonator_m2r 0 {{VCG u} {S2R u}} {VCG u}}
+lappend r2r_row {mim CCG resonator_cap_cg 0 VCG VSS d}
 lappend r2r_row {res RCR resonator_rcr 0 VSS IREP}
 lappend r2r_row {mos MN0 resonator_mn0 0 {{VSS d} {IGYR d} {VSS d}} {IGYR d}}
 lappend r2r_row {mos MN1 resonator_mn0 0 {{VSS d} {PBIAS d} {VSS d}} {IGYR d}}
