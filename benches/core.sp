@@ -2,7 +2,7 @@
 .param band=1 t_en=5n
 * Code 4 at VTUNE = 0.9 V, from the drain currents of biasgen's output cascodes in
 * the whole circuit's wake transient at tt (the mirrors are not corner-tracked here).
-.param igyr=70.2u ineg=70.2u irep=40.7u ibuf=20.2u
+.param igyr=70.2u ineg=70.2u irep=40.7u ibuf=20.2u ifix=20u
 .include build/netlist/faststart.spice
 .include build/netlist/cmlbuf.spice
 
@@ -27,13 +27,16 @@ cineg ineg 0 200f
 iirep 0 irep pwl(0 0 {t_en} 0 {t_en+1n} {irep})
 rirep irep 0 10meg
 cirep irep 0 200f
+iifix ifix 0 pwl(0 0 {t_en} 0 {t_en+1n} {ifix})
+rifix ifix 0 10meg
+cifix ifix 0 200f
 iibuf 0 ibuf pwl(0 0 {t_en} 0 {t_en+1n} {ibuf})
 ribuf ibuf 0 10meg
 cibuf ibuf 0 200f
 
 * CORE
 xres vdd 0 tankp tankn intp intn igyr irep band pbias vcg resonator
-xneg vdd 0 tankp tankn ineg pcas band neggm
+xneg vdd 0 tankp tankn ineg ifix pcas pbias neggm
 xfs vdd 0 en enb tankp tankn intp intn pbias pcas vcg faststart
 xbuf vdd 0 tankp tankn ibuf en lop lon cmlbuf
 
@@ -41,6 +44,7 @@ xbuf vdd 0 tankp tankn ibuf en lop lon cmlbuf
 cw_tankp tankp 0 12f
 cw_tankn tankn 0 12f
 cw_ineg ineg 0 20f
+cw_ifix ifix 0 20f
 cw_ibuf ibuf 0 20f
 cw_pbias pbias 0 10f
 cw_pcas pcas 0 10f

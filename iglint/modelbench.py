@@ -17,6 +17,7 @@ from iglint.waveform import NS, Cycles, MeasureError, crossings, find_cycles, pe
 # code 4 at VTUNE = 0.9 V gives 10 uA x (2 + 4 + 0.7).
 IGYR = 67e-6
 IBUF = 20e-6  # biasgen's buffer mirror, twice IREF
+IFIX = 20e-6  # biasgen's loop reference for neggm, twice IREF
 CENTRE = {0: 425e6, 1: 895e6}  # Hz, middle of each band's range, where frequency-dependent loads are read
 OFFSET = 1e6  # Hz, phase-noise offset
 
@@ -42,7 +43,7 @@ STEADY = 0.005
 
 NGSPICE_TIMEOUT = 900  # s
 
-CORE_NODES = ("igyr", "ineg", "irep", "pbias", "pcas", "vcg")  # bias nets that take the top level's wire loads
+CORE_NODES = ("igyr", "ineg", "ifix", "irep", "pbias", "pcas", "vcg")  # bias nets that take the top level's wire loads
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -131,7 +132,8 @@ def core(run, buffer):
     lines = [
         f".include {run.root / 'benches/resonator_bias.spice'}",
         "ineg 0 ineg {igyr}",
-        "xneg vdd 0 negp negn ineg pcas band neggm",
+        f"iifix ifix 0 {IFIX:g}",
+        "xneg vdd 0 negp negn ineg ifix pcas pbias neggm",
         "vnegp tankp negp 0",
         "vnegn tankn negn 0",
         "vloadp tankp loadp 0",

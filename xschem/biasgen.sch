@@ -623,3 +623,21 @@ C {iopin.sym} -400 -340 0 0 {name=p9 lab=IGYR}
 C {iopin.sym} -400 -320 0 0 {name=p10 lab=INEG}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=IBUF}
 C {iopin.sym} -400 -280 0 0 {name=p12 lab=IREP}
+C {iopin.sym} -400 -260 0 0 {name=p20 lab=IFIX}
+T {LOOP REFERENCE} 0 2600 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2750 0 0 {name=MFX0 W=4 L=0.35 nf=1}
+C {lab_pin.sym} 20 2720 0 1 {name=l950 lab=FXS}
+C {lab_pin.sym} -20 2750 0 0 {name=l951 lab=IREF}
+C {lab_pin.sym} 20 2780 0 1 {name=l952 lab=VSS}
+C {lab_pin.sym} 20 2750 0 1 {name=l953 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 2750 0 0 {name=MFX1 W=4 L=0.35 nf=1}
+C {lab_pin.sym} 220 2720 0 1 {name=l954 lab=FXS}
+C {lab_pin.sym} 180 2750 0 0 {name=l955 lab=IREF}
+C {lab_pin.sym} 220 2780 0 1 {name=l956 lab=VSS}
+C {lab_pin.sym} 220 2750 0 1 {name=l957 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2750 0 0 {name=MFXK W=4 L=0.15 nf=1}
+C {lab_pin.sym} 420 2720 0 1 {name=l958 lab=IFIX}
+C {lab_pin.sym} 380 2750 0 0 {name=l959 lab=VCN}
+C {lab_pin.sym} 420 2780 0 1 {name=l960 lab=FXS}
+C {lab_pin.sym} 420 2750 0 1 {name=l961 lab=VSS}
+T {IFIX, 20 uA sink for neggm's amplitude loop, fixed so its start current does not grow with CODE} 440 2760 0 0 0.2 0.2 {}

@@ -76,19 +76,19 @@ C {lab_pin.sym} 1280 -150 0 0 {name=l50 lab=PULSE}
 C {lab_pin.sym} 1320 -120 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1320 -150 0 1 {name=l52 lab=VSS}
 T {TANK KICK} 0 80 0 0 0.4 0.4 {}
-T {TANKN is held low while the bias comes up, so the tank starts from a large asymmetric state and not from noise. VCG is precharged at the same time, because its replica alone charges it in about 6 ns.} 0 110 0 0 0.2 0.2 {}
+T {TANKN is pulled down a little while the bias comes up, so the tank starts from an asymmetric state and not from noise. VCG is precharged at the same time, because its replica alone charges it in about 6 ns.} 0 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MPVC W=1 L=0.15 nf=1}
 C {lab_pin.sym} 20 170 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=l54 lab=PULSE}
 C {lab_pin.sym} 20 230 0 1 {name=l55 lab=VCG}
 C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
 T {precharges VCG to a threshold below VDD} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=4 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=0.42 L=1 nf=1}
 C {lab_pin.sym} 320 170 0 1 {name=l57 lab=TANKN}
 C {lab_pin.sym} 280 200 0 0 {name=l58 lab=PULSE}
 C {lab_pin.sym} 320 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l60 lab=VSS}
-T {holds TANKN down against the boosted PMOS source} 340 210 0 0 0.2 0.2 {}
+T {weak on purpose. A kick that held TANKN at VSS left the pair's gates 0.3 V apart for 8 ns after the pulse, and the amplitude loop read that as swing and cut the tail.} 340 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MPBS W=1 L=0.15 nf=1}
 C {lab_pin.sym} 620 170 0 1 {name=l200 lab=PBST}
 C {lab_pin.sym} 580 200 0 0 {name=l201 lab=PULSE}
@@ -99,6 +99,16 @@ C {lab_pin.sym} 900 170 0 1 {name=l204 lab=PBIAS}
 C {lab_pin.sym} 900 230 0 1 {name=l205 lab=PBST}
 C {lab_pin.sym} 880 200 0 0 {name=l206 lab=VSS}
 T {8 kohm, about 100 uA more in the PBIAS diode during the pulse, so the tank and B nodes come up before IGYR} 920 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MPCS W=1 L=0.15 nf=1}
+C {lab_pin.sym} 1220 170 0 1 {name=l207 lab=PCST}
+C {lab_pin.sym} 1180 200 0 0 {name=l208 lab=PULSE}
+C {lab_pin.sym} 1220 230 0 1 {name=l209 lab=VSS}
+C {lab_pin.sym} 1220 200 0 1 {name=l210 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=RPC W=0.35 L=8}
+C {lab_pin.sym} 1500 170 0 1 {name=l211 lab=PCAS}
+C {lab_pin.sym} 1500 230 0 1 {name=l212 lab=PCST}
+C {lab_pin.sym} 1480 200 0 0 {name=l213 lab=VSS}
+T {7 kohm pulls PCAS down during the pulse, so the pair's returns are on before the loop's currents settle} 1520 210 0 0 0.2 0.2 {}
 T {SLEEP CLAMPS} 0 330 0 0 0.4 0.4 {}
 T {minimum size, off while running} 0 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MSPB W=0.42 L=0.15 nf=1}
