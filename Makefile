@@ -50,12 +50,19 @@ build/plain/resonator.spice: build/netlist/resonator.spice
 	sed -E 's/^XRF([PN]) (G[PN]) (TANK[PN]) VSS sky130_fd_pr__res_high_po .*/RF\1 \2 \3 1m/' $< > $@
 	@test $$(grep -c '^RF[PN] ' $@) = 2 || { echo "RF not found in $<"; rm -f $@; exit 1; }
 
+# The amplitude loop's step response runs where the loop is weakest and at the crossings.
+STEP_CORNERS = tt ss_cold ff_hot $(CROSSINGS)
+
 stability: setup netlists build/plain/resonator.spice
 	rm -rf build/stability
 	signoff sim benches/corners.toml gyrator_raw -j 4 --out build/stability/real
 	signoff sim benches/corners.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
 	python3 -m iglint.stability build/stability/real/spec/gyrator_raw build/stability/plain/spec/gyrator_raw > build/stability/gyrator.md; \
-	status=$$?; cat build/stability/gyrator.md; exit $$status
+	status=$$?; cat build/stability/gyrator.md; \
+	for corner in $(STEP_CORNERS); do \
+		signoff sim benches/corners.toml amplitude_step --corner $$corner --out build/stability/step_$$corner \
+			> build/stability/step_$$corner.log 2>&1 || status=1; grep -E '^amplitude_step ' build/stability/step_$$corner.log || tail -n 3 build/stability/step_$$corner.log; \
+	done; exit $$status
 
 # Each block's shortest bench at the crossing corners; the gyrator's are in make stability.
 CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_lowv_highrc

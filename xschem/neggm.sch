@@ -185,54 +185,44 @@ C {sky130_fd_pr/res_high_po.sym} 1800 1230 0 0 {name=RMB W=0.35 L=100}
 C {lab_pin.sym} 1800 1260 0 1 {name=l116 lab=GB}
 C {lab_pin.sym} 1800 1200 0 1 {name=l117 lab=VBR}
 C {lab_pin.sym} 1780 1230 0 0 {name=l118 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 1230 0 0 {name=RF W=0.35 L=20}
-C {lab_pin.sym} 2100 1260 0 1 {name=l119 lab=VDET}
-C {lab_pin.sym} 2100 1200 0 1 {name=l120 lab=VDF}
-C {lab_pin.sym} 2080 1230 0 0 {name=l121 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1230 0 0 {name=CF W=2 L=2}
-C {lab_pin.sym} 2400 1200 0 1 {name=l122 lab=VDF}
-C {lab_pin.sym} 2400 1260 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1230 0 0 {name=CR W=2 L=2}
-C {lab_pin.sym} 2700 1200 0 1 {name=l124 lab=VREF}
-C {lab_pin.sym} 2700 1260 0 1 {name=l125 lab=VSS}
 T {PREAMPLIFIER} 0 1380 0 0 0.4 0.4 {}
 T {Diode loads with cross-coupled devices at 0.6 of their width give a gain of about 2.5 and no hysteresis.} 0 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1530 0 0 {name=MAS W=2 L=0.5 nf=1}
-C {lab_pin.sym} 20 1560 0 1 {name=l126 lab=AS}
-C {lab_pin.sym} -20 1530 0 0 {name=l127 lab=IFIX}
-C {lab_pin.sym} 20 1500 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 20 1530 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 20 1560 0 1 {name=l119 lab=AS}
+C {lab_pin.sym} -20 1530 0 0 {name=l120 lab=IFIX}
+C {lab_pin.sym} 20 1500 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 20 1530 0 1 {name=l122 lab=VDD}
 T {10 uA} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1530 0 0 {name=MA1 W=4 L=0.5 nf=1}
-C {lab_pin.sym} 320 1560 0 1 {name=l130 lab=OA}
-C {lab_pin.sym} 280 1530 0 0 {name=l131 lab=VDF}
-C {lab_pin.sym} 320 1500 0 1 {name=l132 lab=AS}
-C {lab_pin.sym} 320 1530 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 320 1560 0 1 {name=l123 lab=OA}
+C {lab_pin.sym} 280 1530 0 0 {name=l124 lab=VDET}
+C {lab_pin.sym} 320 1500 0 1 {name=l125 lab=AS}
+C {lab_pin.sym} 320 1530 0 1 {name=l126 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1530 0 0 {name=MA2 W=4 L=0.5 nf=1}
-C {lab_pin.sym} 620 1560 0 1 {name=l134 lab=OB}
-C {lab_pin.sym} 580 1530 0 0 {name=l135 lab=VREF}
-C {lab_pin.sym} 620 1500 0 1 {name=l136 lab=AS}
-C {lab_pin.sym} 620 1530 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 620 1560 0 1 {name=l127 lab=OB}
+C {lab_pin.sym} 580 1530 0 0 {name=l128 lab=VREF}
+C {lab_pin.sym} 620 1500 0 1 {name=l129 lab=AS}
+C {lab_pin.sym} 620 1530 0 1 {name=l130 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1530 0 0 {name=MLA W=2 L=0.5 nf=1}
-C {lab_pin.sym} 920 1500 0 1 {name=l138 lab=OA}
-C {lab_pin.sym} 880 1530 0 0 {name=l139 lab=OA}
-C {lab_pin.sym} 920 1560 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 920 1530 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 920 1500 0 1 {name=l131 lab=OA}
+C {lab_pin.sym} 880 1530 0 0 {name=l132 lab=OA}
+C {lab_pin.sym} 920 1560 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 920 1530 0 1 {name=l134 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1530 0 0 {name=MLB W=2 L=0.5 nf=1}
-C {lab_pin.sym} 1220 1500 0 1 {name=l142 lab=OB}
-C {lab_pin.sym} 1180 1530 0 0 {name=l143 lab=OB}
-C {lab_pin.sym} 1220 1560 0 1 {name=l144 lab=VSS}
-C {lab_pin.sym} 1220 1530 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1220 1500 0 1 {name=l135 lab=OB}
+C {lab_pin.sym} 1180 1530 0 0 {name=l136 lab=OB}
+C {lab_pin.sym} 1220 1560 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 1220 1530 0 1 {name=l138 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1530 0 0 {name=MXA W=1.2 L=0.5 nf=1}
-C {lab_pin.sym} 1520 1500 0 1 {name=l146 lab=OA}
-C {lab_pin.sym} 1480 1530 0 0 {name=l147 lab=OB}
-C {lab_pin.sym} 1520 1560 0 1 {name=l148 lab=VSS}
-C {lab_pin.sym} 1520 1530 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1520 1500 0 1 {name=l139 lab=OA}
+C {lab_pin.sym} 1480 1530 0 0 {name=l140 lab=OB}
+C {lab_pin.sym} 1520 1560 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 1520 1530 0 1 {name=l142 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1530 0 0 {name=MXB W=1.2 L=0.5 nf=1}
-C {lab_pin.sym} 1820 1500 0 1 {name=l150 lab=OB}
-C {lab_pin.sym} 1780 1530 0 0 {name=l151 lab=OA}
-C {lab_pin.sym} 1820 1560 0 1 {name=l152 lab=VSS}
-C {lab_pin.sym} 1820 1530 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1820 1500 0 1 {name=l143 lab=OB}
+C {lab_pin.sym} 1780 1530 0 0 {name=l144 lab=OA}
+C {lab_pin.sym} 1820 1560 0 1 {name=l145 lab=VSS}
+C {lab_pin.sym} 1820 1530 0 1 {name=l146 lab=VSS}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=TANKP}
