@@ -76,3 +76,33 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: the tuning sweep ran 1490 ns at a 5 ps step, about 10 minutes a band, and was most of the CI time.
 - Cause: each point got 60 ns and was measured over its second half, which was sized for the first landing's slow settling.
 - Fix: each point now gets 38 ns, the post measures its last 24 ns (at least two cycles in each half at 250 MHz) and leaves 14 ns to settle, and the step is 10 ps, which a known-answer test of the post holds to 0.5% in swing and 1e-4 in frequency at 1.6 GHz. A tuning run at tt now takes about 3 minutes.
+
+## Amplitude control, first try: tail servo on the common-source node
+- Seen: a neggm whose tail was servoed from the pair's common-source node against a replica pair (schematic, whole-circuit wake at the five corners) settled in a dead state at ss_cold, with the tail at its floor and no swing, and latched at ff_hot with one tank node at each rail.
+- Cause: the common-source node rises both with swing and when the tail falls, and at ss_cold the two paths cancelled, so the servo had no gain at the start and drove the tail to its floor. At ff_hot the floor left the pair's gm above the gyrators' DC conductance through the gate bias path, and it latched.
+- Fix: not kept. The detector moved off the common-source node (see the third try).
+
+## Amplitude control, second try: peak detector with an integrator
+- Seen: followers AC-coupled to the tank, a replica at lower density for the threshold, and a slow integrator on the tail (schematic neggm, extracted resonator, one-case wake runs at tt). With a wide pair on one tail the oscillator fell into a low-frequency relaxation or hopped between modes. With a pair of 12 um and source caps it oscillated at 460 MHz and about 400 mVpp in the high band, but died in the low band at code 0.
+- Cause: the integrator wound up at wake, while the detector still read zero, and then cut the tail after the first overshoot until the oscillation died. Large source-degeneration caps gave the pair a second, lower resonance.
+- Fix: not kept. The third try uses proportional control.
+
+## Amplitude control, third try: integrator, then proportional loop
+- Seen: in one-case wake runs at tt, ss_cold and ff_hot (schematic neggm, extracted resonator), a PI loop on the steering pair rang for 60 ns or squegged at the top code, and settled in 50 to 80 ns at code 0. A start tail proportional to INEG overshot to 1.5 Vpp at code 7. A fixed reference taken from biasgen's PMOS bias line arrived 15 ns after EN. At ss_cold the PMOS steering pair had 6 mV left across its source.
+- Cause: with a start tail of 12 INEG the top code had ten times the current it needed, so the loop had to move far and its gain changed five times with CODE. The PMOS bias line of biasgen charges 150 fF from 10 uA at wake. Regular-threshold PMOS needs 1.1 V of gate drive at ss_cold and 1.62 V.
+- Fix: the loop is proportional (a preamplifier with a gain of about 2.5 on the steering pair), so nothing winds up. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from two devices on biasgen's NMOS reference, which is present about 3 ns after EN. The steering pair and the preamplifier's inputs are low-threshold PMOS, 32 um wide for the steering pair. The detector sits on the pair's gates, whose DC level (VBN) gives the followers' sinks headroom, and its replica follows the gates' common mode. In the wake bench at tt, ss_cold and ff_hot every case now settles, in 12 to 46 ns, and ss_cold is the slow corner because IGYR itself settles late there.
+
+## The tank kick latched the pair
+- Seen: in one-case wake runs at ss_cold (schematic neggm with the amplitude loop, extracted resonator) TANKP sat at 0.95 V and TANKN at 0.05 V for 8 ns after the pulse, the pair's gates kept 0.3 V of that difference, the detector read it as a large swing and the loop cut the tail until the oscillation died, so code 0 settled only at 60 ns.
+- Cause: faststart's kick held TANKN at VSS through a 4 um switch for the whole 6 ns pulse, and the coupling caps hand the imbalance to the gates, where it decays with 25 kohm and 100 fF.
+- Fix: the kick switch is W=0.42 um, L=1 um, so TANKN is only pulled below TANKP. The same case now settles its swing by 22 ns.
+
+## Extraction took 20% off the frequency
+- Seen: the core bench in the high band at tt ran at 888 MHz on the resonator's schematic and 699 MHz on its first extracted layout.
+- Cause: wiring capacitance, 33 fF on each tank node, 66 fF on each B node, 28 fF on each M1 gate and 19 to 55 fF on each bank plate.
+- Fix: shorter routes (risers instead of spines, shared bank tracks, R1, R2 and the B switch under M1) bring it to 748 MHz. What is left is mostly the kit's device cells themselves (MIM units carry their metal4 plate, and the transistors their inner stripes), so the MIM banks and the code plan must be re-centred on the extracted core. That is still open.
+
+## The wake bench lost a probe after extraction
+- Seen: every wake row failed with "no such vector ibias" once the resonator came from its extracted layout.
+- Cause: the bench reads the replica node xres.xr, which had no label in the layout, so extraction gave it a generated name.
+- Fix: the layout labels XR.
