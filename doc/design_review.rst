@@ -111,3 +111,142 @@ findings 9 to 11.
      - BAND = 0 adds one INEG to the pair's tail and half of it to each side's PMOS
        source, so the gyrator's DC currents do not move.
      - Rows main and startup at ff_cold and ff_hot in band 0.
+
+Review after the first landing
+------------------------------
+
+The first landing was measured at every corner and the plan was revised. One reviewer
+with only the requirements, the revised plan and the first landing's netlists found
+five faults by hand arithmetic, and a sixth was found in the first landing's waveforms
+(A1 to A6). Figures in this table come from the schematic neggm on the extracted
+resonator, in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Fixed PMOS returns with a controlled tail leave M2 with 30 uA instead of 75 uA at
+       ff_hot, code 0, and the frequency drifts 35% as the control settles.
+     - high
+     - The returns MRP and MRN are copies of the tail's own reference (MPC fed from NC),
+       three units each against six in the tail.
+     - The core bench prints m2_departure_pct (8.5% at tt in band 0 and 9.5% in band 1 in
+       ``signoff sim signoff/iglint_core.toml core --corner tt``), which is still above
+       what the returns' ratio gives, because MT loses saturation at code 0 (review B2).
+   * - A2
+     - A loop gain about DC cannot show the amplitude loop's stability, and a detector
+       on the pair's common-source node has a direct path of the wrong sign.
+     - high
+     - The detector sits on the pair's gates against a replica on their common mode, so
+       the tail does not reach it. The amplitude step bench steps the loop's reference in
+       settled oscillation.
+     - ``make stability`` (amplitude_step): overshoot 14 to 44% at tt, ss_cold, ff_hot
+       and the four crossings against a 20% target, which stays open.
+   * - A3
+     - A fast device at 0 C with high passives pushes the gyrator's delay share x near
+       0.99 at 140 uA.
+     - high
+     - Open. The crossings include ff at 0 C with high passives.
+     - ``make stability`` (gyrator_raw): 88 of 144 cases missed Q 2 to 8 and x 0.8 or
+       less on the schematic before this landing's neggm.
+   * - A4
+     - A 5% coverage margin cannot hold 3 sigma of mismatch at 2% sigma and extraction.
+     - medium
+     - Open. The targets are 8% margins and 1.5% sigma. Extraction still takes about 15%
+       off the high band.
+     - Rows cover_* and cover_overlap, and ``make mismatch_50``.
+   * - A5
+     - CI was over 30 minutes before extraction and the second configuration.
+     - medium
+     - Tuning points of 38 ns at a 10 ps step, and short benches for faults.
+     - The CI time printed by ``.ci/run``.
+   * - A6
+     - At ff_hot the pair had 0.11 to 0.16 V drain-source at codes 4 to 7 and codes 5 to
+       7 did not oscillate.
+     - high
+     - VBN comes from a copy of M1 at six times its density, 0.11 to 0.25 V above the
+       tank's DC level, so the pair keeps its headroom. Every wake case oscillates at
+       ff_hot in the wake bench.
+     - Rows main, startup and cover_* at ff_hot.
+
+Review of the amplitude loop
+----------------------------
+
+The amplitude control was built as a proportional loop, not as the servo on the pair's
+common-source node that the plan proposed, so the changed plan was reviewed again by one
+reviewer with only the requirements and that plan. The reviewer ran small decks of
+device groups (SKY130 models, ideal bias, schematic devices) and 40 mismatch copies of
+the detector chain, but not the whole circuit. Findings B1 to B9 below. Polarity of the
+loop, headroom of the returns and stability showed no fault in those decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The high band tops out at 925 MHz (tt), 809 MHz (ss_cold) and 737 MHz (ss_hot) at
+       code 7 and 1.5 V, and the low band at 444 and 406 MHz at ss.
+     - high
+     - Open. Needs 1.26 to 1.6 times the top IGYR or 21% less node capacitance.
+     - Rows cover_high_top and cover_low_top.
+   * - B2
+     - At code 0 TAIL sits at 42 to 87 mV, MT sinks 109 to 210 uA of 420 uA, and the
+       returns still source their full share into M2.
+     - high
+     - Open. Bias VBN from a pair replica stacked on a tail replica, and set the returns
+       from the real tail.
+     - m2_departure_pct of the core bench.
+   * - B3
+     - The preamplifier's inputs are in triode at ff, 70 C (0.09 V across a 0.23 V
+       saturation edge), so the chain's gain is 0.4 to 0.9, not 2.5.
+     - high
+     - Open. Lower the preamplifier's output common mode or raise VDET by about 0.3 V.
+     - The amplitude step bench (step_pct per uA of reference step).
+   * - B4
+     - Detector against replica offset is 28 mV (1 sigma), as large as the settled
+       detector signal, and the zero-swing tail share spans 0.23 to 0.70 at tt.
+     - high
+     - Open. Detector and preamplifier devices of 20 um2 each, after B3 raises the gain.
+     - Row swing_mismatch (eight samples), and ``make mismatch_50``.
+   * - B5
+     - The replica runs at 1.67 times the followers' density, so VREF is 23 mV below VDET
+       at zero swing and the start share is 0.30 (0.02 in the worst of 40 samples).
+     - high
+     - Open. A replica at lower density raised the settled swing to 600 to 840 mVpp in
+       one-case wake runs, so the density waits for B3.
+     - Rows main and startup under mismatch (eight samples in the tuning bench).
+   * - B6
+     - faststart's PCAS pull turns the returns on for 6 ns before the tail, 100 to
+       232 uA into each tank node.
+     - medium
+     - Open. Without the pull the tt case at code 0 settled in 42 ns instead of 24 ns,
+       so it stays until the pull moves to NC.
+     - Rows startup and bias_settle.
+   * - B7
+     - At ss, 0 C, 1.62 V the steering's current source keeps 0.11 to 0.15 V.
+     - medium
+     - Open, with B3.
+     - Rows startup at ss_cold.
+   * - B8
+     - The block draws about 534 uA settled at tt and code 7, against its 0.5 mA budget.
+     - medium
+     - Open. The whole circuit's run current is 2.15 mA at tt in the high band, inside the
+       specification's 4 mA.
+     - Row run_current.
+   * - B9
+     - The plan's arithmetic: MESI spans 10 to 52.5 uA and the code 7 start tail is
+       675 uA at VTUNE = 1.5 V.
+     - low
+     - The numbers in this document use the corrected values.
+     - None needed.

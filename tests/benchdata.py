@@ -133,7 +133,7 @@ def default_order():
     return [(code, level) for code in range(8) for level in LEVELS]
 
 
-def tuning_columns(points, order=None, length=38 * NS, skew=150e-12, drift=None):
+def tuning_columns(points, order=None, length=44 * NS, skew=150e-12, drift=None):
     """The tuning run stepping through order, length per point.
 
     CODE bits switch skewed by skew per bit, so short wrong codes appear at

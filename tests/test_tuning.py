@@ -125,7 +125,7 @@ def test_repeated_point_fails(tmp_path, capsys):
     order = default_order() + [(0, 0.3)]
     code, figures, error = run_tuning(tmp_path, capsys, order=order)
     assert code == 1
-    assert re.search(r"code 0 at vtune 0\.3 V \(912\.\d to 950\.0 ns\) repeats a point", error), error
+    assert re.search(r"code 0 at vtune 0\.3 V \(1056\.\d to 1100\.0 ns\) repeats a point", error), error
 
 
 def test_point_without_oscillation_fails(tmp_path, capsys):
@@ -190,6 +190,6 @@ def test_tuning_refuses_bad_data(tmp_path, capsys, fault):
 
 
 def test_point_too_short_to_settle_fails(tmp_path, capsys):
-    code, figures, error = run_tuning(tmp_path, capsys, length=27 * NS)
+    code, figures, error = run_tuning(tmp_path, capsys, length=33 * NS)
     assert code == 1
-    assert re.search(r"code 0 at vtune 0\.3 V \(.*\): 2\d\.\d ns long, at least 29 ns needed", error), error
+    assert re.search(r"code 0 at vtune 0\.3 V \(.*\): 3\d\.\d ns long, at least 35 ns needed", error), error

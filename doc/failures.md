@@ -106,3 +106,8 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: every wake row failed with "no such vector ibias" once the resonator came from its extracted layout.
 - Cause: the bench reads the replica node xres.xr, which had no label in the layout, so extraction gave it a generated name.
 - Fix: the layout labels XR.
+
+## Tuning window too short for the slowest point
+- Seen: in `signoff sim signoff/iglint.toml tuning --corner tt` with eight mismatch samples (schematic neggm with the amplitude loop, extracted resonator), the first point of the low band (code 0, VTUNE = 0.3 V) failed in five samples with "no oscillation (4 cycles in the measured window, at least 2 in each half needed)".
+- Cause: the point oscillated, but near 170 to 230 MHz, and a 24 ns window holds fewer than two whole cycles in each half below about 250 MHz.
+- Fix: each point gets 44 ns and the post measures the last 30 ns, which holds two cycles a half down to about 140 MHz.
