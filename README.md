@@ -10,10 +10,10 @@ Iglint is a duty-cycled local oscillator IP for the wake-up receiver of a wearab
     |     |  reference, 3-bit DAC,  |  IREP   |  CS-CG gyrator a side,    |
     |     |  fine-tune V-to-I       |-------->|  MIM on three nodes,      |
     |     +------------+------------+         |  banks added when BAND=0  |
-    |          INEG    |    IBUF              +------+-------------+------+
+    |     INEG, IFIX   |    IBUF              +------+-------------+------+
     |     +------------v--+   |      +---------------v-------------v------+
     +---->|  faststart    |   +----->|  neggm: AC-coupled cross-coupled  |
-          |  EN pulse,    |   |      |  NMOS pair, cascode PMOS returns  |
+          |  EN pulse,    |   |      |  pair, amplitude loop on its tail |
           |  kick, clamps |   |      +-----------------------------------+
           +---------------+   |                  | TANKP, TANKN
                               |   +--------------v--------------------+
@@ -25,7 +25,11 @@ Iglint is a duty-cycled local oscillator IP for the wake-up receiver of a wearab
 
 Each side of the resonator is a grounded gyrator. A PMOS source feeds the tank node (A). A common-gate NMOS (M2) runs from A through R2 to node B, and a common-source NMOS (M1) with R1 under it has its drain at B and its gate at A through the series resistor RF. The loop has exactly one inversion, so it sets its own DC levels, and the stack holds only one gate-source drop, so it fits 1.62 V. RF and the gate capacitance add loop delay, which lifts the tank Q from about 1 to between 2 and 6. The common-gate gate VCG comes from a replica, and a constant 40 uA (IREP) in the replica's bottom resistor holds M1's drain-source voltage near 0.19 V at every code. BAND = 0 switches in a bank on A, on M1's gate and on B, each sized to its node's high-band capacitance.
 
-The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Its tail is 2.25 INEG (3.25 INEG in the low band), with cascoded PMOS sources returning the pair's current to the tank so that the gyrator's currents do not move. faststart pulls TANKN low and precharges VCG for about 6 ns after EN rises, so the tank starts from a large asymmetric state, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
+The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Their bias VBN comes from a copy of M1 at six times its density, so it sits 0.11 to 0.25 V above the tank's DC level and the pair keeps its headroom at every code. A proportional amplitude loop sets the tail. Two followers on the pair's gates are compared with a replica on the gates' common mode, a preamplifier with a gain of about 2.5 drives a steering pair, and the share that the steering pair sends into the tail's diode sets both the tail and the PMOS returns, which are copies of the same diode current, so the gyrators' DC currents do not move. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from biasgen's reference that does not grow with CODE. faststart pulls TANKN down a little and precharges VCG and PCAS for about 6 ns after EN rises, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
+
+The resonator is drawn by `layout/core.tcl` (DRC and LVS clean, capacitance-only extraction), and every row simulates its extracted netlist. neggm is not drawn yet.
+
+![Resonator layout](doc/layout_resonator.png)
 
 The architecture's review and its outcome are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
@@ -43,35 +47,25 @@ The architecture's review and its outcome are in `doc/design_review.rst`, and th
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with estimated wire loads, no layout), in one `signoff run signoff/iglint.toml` of this design (its spec check took 31 minutes on 8 cores), unless the row says otherwise. Rows still open are listed in `signoff/pending` with their reasons.
+The figures below come from the CI run of commit 372a236 on a clean clone with an empty HOME (`.ci/run`, 1044 s on 8 cores, sign-off 1009 s of it). The resonator is simulated from its extracted layout and the other blocks from their schematics. Rows still open are listed in `signoff/pending` with their reasons.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Output swing after wake, worst of five wakes, mVpp | 300 min | 731 | 916 | 920 | 523 | no value |
-| Start-up, worst of five wakes, ns | 40 max | 30.7 | 34.3 | 42.3 | 27.9 | no value |
-| Bias within 1%, worst of five wakes, ns | 40 max | 25.7 | 38.8 | 32.8 | 20.0 | no value |
-| Low band, lowest and highest frequency, MHz | 400 max, 450 min | 283 to 542 | 258 to 456 | 224 to 458 | 375 to 752 | no value |
-| High band, lowest and highest frequency, MHz | 860 max, 930 min | 615 to 1081 | 505 to 735 | 469 to 758 | 807 to 1559 | no value |
-| Smallest overlap of adjacent codes, MHz (low, high band) | 0 min | 11.9, 19.3 | 1.1, 1.8 | 4.0, 4.5 | 24.7, 45.5 | no value |
-| Model against transistors, code 4, VTUNE 0.9 V, % (low, high band) | 5 max | 4.5, 1.5 | 3.4, 0.3 | 0.2, 0.4 | 4.6, 1.5 | 2.6, 0.7 |
-| Phase noise at 1 MHz, model estimate from .noise, dBc/Hz (high band) | -90 max, stretch | -95.1 | -98.5 | -97.0 | -91.9 | -88.3 |
+| Figure | Limit | Worst over the five corners | Where |
+|---|---|---|---|
+| Output swing after wake, mVpp | 300 min | 610 | ff_cold, high band |
+| Start-up, ns | 40 max | 46.1 (11.7 at best) | ss_cold, high band, code 0 |
+| Bias within 1%, ns | 40 max | 42.9 | ss_cold, low band |
+| High band, lowest frequency, MHz | 860 max | 585 | ff_cold |
+| High band, highest frequency, MHz | 930 min | 786 | ss_hot |
+| Swing under mismatch, eight seeds at tt, mVpp | 300 min | 637 | high band |
+| Run current, high band, tt, mA | 4 max | 2.15 | |
+| Sleep current, ff_hot, uA | 1 max | 0.52 | high band |
+| Tank compression at the settled swing, % (own row) | 10 max | 76.8 | ss_cold, high band |
 
-- Run current, high band, tt: 2.19 mA at most over the 24 tuning points (limit 4 mA).
-- Sleep current, ff_hot, 1.98 V, 70 °C: 0.49 uA (low band) and 0.55 uA (high band), averaged over the last 5 us of 60 us with EN low (limit 1 uA).
-- Swing under mismatch (eight seeds at tt): 569.9 mVpp at the worst tuning point (limit 300 mVpp). Flatness is under 0.5 dB at every code that was measured (limit 3 dB).
-- ff_hot gives no value because the oscillator does not start at code 0 with VTUNE = 0.3 V in the high band, still grows at 160 ns in the low band, and stops at code 5 with VTUNE = 1.5 V in the low band's tuning sweep.
-- The high band misses 930 MHz at both slow corners, because the tank swing (up to 1.3 Vpp differential) compresses the gyrator at the top codes.
-- The model's transistor reference is the oscillator core under ideal bias currents, and its describing-function correction takes the swing from that transient (see `signoff/pending`).
-
-Frequency plan, from the same run (wake bench, code 4 and VTUNE = 0.9 V, schematic):
-
-| | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| High band, MHz | 951 | 707 | 704 | 1261 |
-| Relative to tt | 1 | 0.74 | 0.74 | 1.33 |
-| Low band, MHz | 462 | 447 | 410 | 597 |
-
-The gyrator itself was measured by `make gyrator_ac` at tt (the gyrator_ac bench, schematic, port impedance of one side with ideal bias currents). It gives r = 0.41 as the mean ratio of the low band's resonance to the high band's over IGYR = 15 to 140 uA, and slopes of ln f against ln IGYR of alpha = 0.47 (high band) and 0.48 (low band). The oscillator's own slope is lower (0.35 to 0.4 in the wake bench), because the swing compresses the gyrator. With alpha near 0.4, the current span that the frequency plan needs (a factor of 1.97 in frequency) is about 5.4, so N0 = 2 units was chosen: IGYR runs from 20 uA (code 0, VTUNE = 0.3 V) to about 105 uA (code 7, VTUNE = 1.5 V), a span of 5.3.
+- ss_hot gives no value in the low band's tuning sweep, because its first point (code 0, VTUNE = 0.3 V) runs too slowly for the 30 ns window, so the low band's coverage, overlap, swing and flatness rows are open there.
+- The high band misses 930 MHz at the slow corners, because extraction takes about 15% off the frequency (core bench at tt: 888 MHz on the resonator's schematic, 748 MHz on its extracted layout) and the code plan is not yet re-centred on the extracted core.
+- The model agrees within 5% wherever it gives a value. At ss_hot in the high band the model's resonance falls outside its own AC sweep.
+- The amplitude loop's step response (`make stability`, corners configuration, schematic resonator) overshoots 14 to 44% against a 20% target at tt, ss_cold, ff_hot and the four crossings, and its d(ln f)/d(ln A) reads -0.09 to -0.15.
+- At tt in the wake bench (`signoff sim signoff/iglint.toml wake --corner tt`, same netlists) the IP settles in 16 to 25 ns, and the core bench (`signoff sim signoff/iglint_core.toml core --corner tt`) runs at 841 MHz in the high band at code 4.
 
 ## Use
 
