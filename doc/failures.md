@@ -111,3 +111,9 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: in `signoff sim signoff/iglint.toml tuning --corner tt` with eight mismatch samples (schematic neggm with the amplitude loop, extracted resonator), the first point of the low band (code 0, VTUNE = 0.3 V) failed in five samples with "no oscillation (4 cycles in the measured window, at least 2 in each half needed)".
 - Cause: the point oscillated, but near 170 to 230 MHz, and a 24 ns window holds fewer than two whole cycles in each half below about 250 MHz.
 - Fix: each point gets 44 ns and the post measures the last 30 ns, which holds two cycles a half down to about 140 MHz.
+
+## Tank swing outside the gyrator's linear range, first try: high-gain error amplifier
+- Seen: the last CI run put the settled tank swing at 250 to 600 mVpp, which compresses the gyrator by 7.5 to 76.8% against the 10% of the tank_linear row. The compression is worst at code 0, where one-case wake runs at tt (schematic neggm, extracted resonator) give a linear range of only 180 to 200 mVpp against 420 to 480 mVpp at codes 4 and 7.
+- Cause: the proportional loop has a gain of about 2 from the detector to the steering pair, so at code 0, where the start tail is about ten times what the oscillation needs, the loop stops with a third of the steering current still in the tail. The preamplifier's low-threshold inputs sit near 0.2 V and leave its loads little headroom (design review B3), and the replica's higher density cuts the tail before any swing (B5).
+- Tried: a five-transistor error amplifier (regular-threshold PMOS inputs W=8 L=1 on a mirror load, output on ME1), followers W=8 L=1 and a same-size replica whose sinks are 0.5 and 0.23 INEG, so the replica is 1.1 times less dense and the tail is fully on at zero swing, and gate resistors of L=28 on the replica's midpoint. One-case wake runs at tt (same netlists): the detector error settles to 1 to 2 mV, the compression falls from 38 to 21% (band 1, code 0, VTUNE = 0.3 V), from 53 to 31% (band 0, same point) and from 17 to 14% (band 1, code 7, VTUNE = 1.5 V), but band 0 at code 0 now settles in 39 ns instead of 23 ns. The same three cases at ss_cold settle in 22 to 73 ns with 47 to 52% compression at code 0, and at ff_hot the code 0 cases take 90 to 110 ns to settle at 210 to 233 mVpp, because the integrating loop creeps to its final tail.
+- Why it is not enough: the followers' mean output rises with the square of the swing at small swings, so a threshold for 150 mVpp at code 0 is a replica density only 4% below the followers', far inside the detector's mismatch. Not kept on main. The next try must raise the detector's gain at small swings or widen the gyrator's linear range at low currents.
