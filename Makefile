@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/gds/resonator.gds
 HOME ?= /tmp/iglint-home
 
-.PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings signoff check clean
+.PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings biasgen_block mismatch_50 signoff check clean
 
 all: netlists
 
@@ -55,8 +55,8 @@ STEP_CORNERS = tt ss_cold ff_hot $(CROSSINGS)
 
 stability: setup netlists build/plain/resonator.spice
 	rm -rf build/stability
-	signoff sim benches/corners.toml gyrator_raw -j 4 --out build/stability/real
-	signoff sim benches/corners.toml gyrator_raw -j 4 -D netlists=plain --out build/stability/plain
+	signoff sim benches/corners.toml gyrator_raw -j 4 --schematic --out build/stability/real
+	signoff sim benches/corners.toml gyrator_raw -j 4 --schematic -D netlists=plain --out build/stability/plain
 	python3 -m iglint.stability build/stability/real/spec/gyrator_raw build/stability/plain/spec/gyrator_raw > build/stability/gyrator.md; \
 	status=$$?; cat build/stability/gyrator.md; \
 	for corner in $(STEP_CORNERS); do \
@@ -68,12 +68,41 @@ stability: setup netlists build/plain/resonator.spice
 CROSSINGS := ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_lowv_highrc
 CROSSING_BENCHES := cmlbuf_stability wake
 
-crossings: setup netlists
+crossings: setup netlists layout
 	rm -rf build/crossings
 	for corner in $(CROSSINGS); do \
-		signoff sim benches/corners.toml $(CROSSING_BENCHES) --corner $$corner -j 8 --out build/crossings/$$corner \
+		signoff sim benches/corners.toml $(CROSSING_BENCHES) --corner $$corner -j 3 --out build/crossings/$$corner \
 			> build/crossings.$$corner.log 2>&1; echo "$$corner: exit $$?"; grep -E '^[a-z_]+ [a-z_]+:' build/crossings.$$corner.log; \
 	done
+
+# The bias generator's wake into its own blocks, at every corner and crossing.
+MAIN_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+comma := ,
+empty :=
+BLOCK_CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(MAIN_CORNERS) $(CROSSINGS)))
+
+biasgen_block: setup netlists layout
+	rm -rf build/biasgen_block
+	signoff sim benches/blocks.toml biasgen --corner $(BLOCK_CORNERS) --at band=0,1 -j 3 --out build/biasgen_block
+
+# Fixed seeds: the frequency spread at tt, and the two coverage edges held from their wake.
+MISMATCH_SAMPLES := 50
+MISMATCH_FREQUENCIES := $(foreach code,0 4 7,freq_mhz_c$(code)_v300 freq_mhz_c$(code)_v1500)
+MISMATCH_OVERLAPS := overlap_pct_c0_c1 overlap_pct_c3_c4 overlap_pct_c4_c5 overlap_pct_c6_c7 overlap_pct
+
+mismatch_50: setup netlists layout
+	rm -rf build/mismatch_50
+	@status=0; \
+	signoff sim benches/blocks.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) --at band=0,1 -j 3 \
+		--out build/mismatch_50/tt || status=1; \
+	signoff sim benches/blocks.toml mismatch_edge --corner ff_cold_bottom,ss_cold_top --samples $(MISMATCH_SAMPLES) \
+		--at band=0,1 -j 3 --out build/mismatch_50/edge || status=1; \
+	echo; echo "== tt"; \
+	python3 -m iglint.samples build/mismatch_50/tt --spread $(MISMATCH_FREQUENCIES) --worst $(MISMATCH_OVERLAPS) || status=1; \
+	echo; echo "== coverage edges"; \
+	python3 -m iglint.samples build/mismatch_50/edge --spread freq_mhz_c0_v300 freq_mhz_c7_v1500 \
+		--highest freq_mhz_c0_v300 --worst freq_mhz_c7_v1500 || status=1; \
+	exit $$status
 
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
