@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/gds/resonator.gds
 HOME ?= /tmp/iglint-home
 
-.PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings biasgen_block mismatch_50 signoff check clean
+.PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings biasgen_block biasgen_mismatch mismatch_50 signoff check clean
 
 all: netlists
 
@@ -84,6 +84,16 @@ BLOCK_CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(MAIN_CORNERS) $(CR
 biasgen_block: setup netlists layout
 	rm -rf build/biasgen_block
 	signoff sim benches/blocks.toml biasgen --corner $(BLOCK_CORNERS) --at band=0,1 -j 3 --out build/biasgen_block
+
+# Output currents of the bias generator alone under the same 50 seeds, at tt.
+BIAS_CURRENTS := $(foreach code,0 4 7,igyr_ua_c$(code)_v300 igyr_ua_c$(code)_v1500 ineg_ua_c$(code)_v300) ibuf_ua irep_ua
+
+biasgen_mismatch: setup netlists layout
+	rm -rf build/biasgen_mismatch
+	@status=0; \
+	signoff sim benches/blocks.toml biasgen_mismatch --corner tt --samples $(MISMATCH_SAMPLES) -j 3 --out build/biasgen_mismatch || status=1; \
+	python3 -m iglint.samples build/biasgen_mismatch --spread $(BIAS_CURRENTS) --worst step_margin_pct || status=1; \
+	exit $$status
 
 # Fixed seeds: the frequency spread at tt, and the two coverage edges held from their wake.
 MISMATCH_SAMPLES := 50

@@ -22,7 +22,11 @@ def read_figures(path):
         match = FIGURE.match(line.strip())
         if not match:
             raise MeasureError(f"{path}, line {number}: not a 'name = number' line: {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2))
+        name = match.group(1)
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: {name} is not a number: {match.group(2)!r}") from None
         if not math.isfinite(value):
             raise MeasureError(f"{path}, line {number}: {name} is {value}")
         if name in figures and figures[name] != value:
@@ -56,6 +60,9 @@ def gather(folder):
             try:
                 if not log.exists():
                     raise MeasureError(f"{log}: no post.log, the run stopped before its post")
+                reported = [line.split(": error: ", 1)[1] for line in log.read_text().splitlines() if ": error: " in line]
+                if reported:
+                    raise MeasureError(f"post failed: {'; '.join(reported)}")
                 corners[corner].append(read_figures(log))
             except MeasureError as error:
                 corners[corner].append(None)

@@ -73,7 +73,7 @@ def test_failed_post_fails_and_the_rest_are_reported(tmp_path, capsys):
     log.write_text("iglint.mismatch: error: code 3 at vtune 1.5 V: not settled\n")
     code, figures, error = run_samples(tmp_path, capsys, "--worst", "overlap_pct_b0")
     assert code == 1
-    assert "tt sample 4" in error and "not settled" in error
+    assert "tt sample 4: post failed: code 3 at vtune 1.5 V: not settled" in error
     assert figures["samples_tt"] == [4]
     assert figures["failed_samples_tt"] == [1]
     assert figures["overlap_pct_b0_worst_tt"] == [pytest.approx(0.4)]
@@ -95,6 +95,16 @@ def test_figure_missing_from_one_sample_fails(tmp_path, capsys):
     code, _, error = run_samples(tmp_path, capsys, "--worst", "overlap_pct")
     assert code == 1
     assert "missing from sample 1" in error
+
+
+@pytest.mark.parametrize("line", ["freq_mhz_c0_v300_b1 = 6o0", "freq_mhz_c0_v300_b1 = nan", "freq_mhz_c0_v300_b1: 600"])
+def test_garbled_post_fails(tmp_path, capsys, line):
+    write_samples(tmp_path, [600, 601, 602])
+    (tmp_path / "spec" / "mismatch" / "tt_sample_2" / "post.log").write_text(line + "\n")
+    code, figures, error = run_samples(tmp_path, capsys, "--spread", "freq_mhz_c0_v300_b1")
+    assert code == 1
+    assert "tt sample 2" in error
+    assert figures["failed_samples_tt"] == [1]
 
 
 def test_unknown_figure_fails(tmp_path, capsys):
