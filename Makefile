@@ -86,7 +86,7 @@ biasgen_block: setup netlists layout
 	signoff sim benches/blocks.toml biasgen --corner $(BLOCK_CORNERS) --at band=0,1 -j 3 --out build/biasgen_block
 
 # Output currents of the bias generator alone under the same 50 seeds, at tt.
-BIAS_CURRENTS := $(foreach code,0 4 7,igyr_ua_c$(code)_v300 igyr_ua_c$(code)_v1500 ineg_ua_c$(code)_v300) ibuf_ua irep_ua
+BIAS_CURRENTS := $(foreach code,0 4 7,igyr_ua_c$(code)_v300 igyr_ua_c$(code)_v1500 ineg_ua_c$(code)_v300) ibuf_ua irep_ua ifix_ua
 
 biasgen_mismatch: setup netlists layout
 	rm -rf build/biasgen_mismatch

@@ -5,7 +5,7 @@ import numpy as np
 from iglint.waveform import MeasureError, data_paths, read_table
 
 BENCH = "biasgen_mismatch"
-COLUMNS = ("igyr", "ineg", "ibuf", "irep")
+COLUMNS = ("igyr", "ineg", "ibuf", "irep", "ifix")
 CODES = range(8)
 LEVELS = (0.3, 1.5)  # VTUNE ends, V
 LEVEL_TOLERANCE = 1e-3  # V
@@ -62,6 +62,7 @@ def measure(tables):
     figures += [
         ("ibuf_ua", at_level(tables[0], "ibuf", LEVELS[0]) / UA),
         ("irep_ua", at_level(tables[0], "irep", LEVELS[0]) / UA),
+        ("ifix_ua", at_level(tables[0], "ifix", LEVELS[0]) / UA),
     ]
 
     margins = []

@@ -3,7 +3,8 @@ import sys
 from iglint.wake import bias_settle_time
 from iglint.waveform import NS, MeasureError, run, single_edge, window_mean
 
-OUTPUTS = ("igyr", "ineg", "ibuf", "irep")
+OUTPUTS = ("igyr", "ineg", "ibuf", "irep", "ifix")
+SINKS = ("ifix",)  # read by an ammeter into the block, so positive too
 COLUMNS = ("en", *OUTPUTS)
 FINAL = 10 * NS  # window at the end of the run that gives each final value
 MIN_RUN = 60 * NS
@@ -23,7 +24,8 @@ def measure(table):
         current = table[name]
         final = window_mean(time, current, end - FINAL, end)
         if final <= 0:
-            raise MeasureError(f"{name} ends at {final * 1e6:.3g} uA, it must flow out of the block")
+            direction = "into" if name in SINKS else "out of"
+            raise MeasureError(f"{name} ends at {final * 1e6:.3g} uA, it must flow {direction} the block")
         settled = bias_settle_time(time, current, final)
         if settled <= enable:
             raise MeasureError(f"{name} is already within 1% of its final value before EN rises")

@@ -11,9 +11,9 @@ def write_sweeps(folder, gyrator, skip=None):
     for code, currents in gyrator.items():
         if code == skip:
             continue
-        lines = [" v-sweep  igyr  ineg  ibuf  irep"]
+        lines = [" v-sweep  igyr  ineg  ibuf  irep  ifix"]
         for level, current in zip((0.3, 1.5), currents):
-            lines.append(f" {level:.10e} {current:.10e} {1.1 * current:.10e} {20 * UA:.10e} {40 * UA:.10e}")
+            lines.append(f" {level:.10e} {current:.10e} {1.1 * current:.10e} {20 * UA:.10e} {40 * UA:.10e} {20 * UA:.10e}")
         (folder / f"biasgen_mismatch_c{code}.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -34,6 +34,7 @@ def test_currents_and_margins(tmp_path, capsys):
     assert figures["igyr_ua_c3_v1500"] == [pytest.approx(65)]
     assert figures["ineg_ua_c3_v300"] == [pytest.approx(55)]
     assert figures["irep_ua"] == [pytest.approx(40)]
+    assert figures["ifix_ua"] == [pytest.approx(20)]
     # 5 uA of overlap over the next code's start
     assert figures["step_margin_pct_c0_c1"] == [pytest.approx(5 / 30 * 100, rel=1e-5)]
     assert figures["step_margin_pct"] == [pytest.approx(5 / 90 * 100, rel=1e-5)]

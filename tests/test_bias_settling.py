@@ -8,6 +8,7 @@ from benchdata import EDGE, FAULTS, NS, VDD, parse_figures, ramps, time_grid, wr
 from iglint import bias_settling
 
 UA = 1e-6
+OUTPUTS = bias_settling.OUTPUTS
 
 
 def wake_currents(taus, enable=5 * NS, stop=100 * NS, overshoot=None):
@@ -15,7 +16,7 @@ def wake_currents(taus, enable=5 * NS, stop=100 * NS, overshoot=None):
     overshoot = overshoot or {}
     time = time_grid(stop, 20e-12, seed=5)
     columns = {"time": time, "en": ramps(time, [0, VDD], [enable])}
-    finals = {"igyr": 20 * UA, "ineg": 20 * UA, "ibuf": 20 * UA, "irep": 40 * UA}
+    finals = {"igyr": 20 * UA, "ineg": 20 * UA, "ibuf": 20 * UA, "irep": 40 * UA, "ifix": 20 * UA}
     since = np.clip(time - enable, 0, None)
     for name, final in finals.items():
         sign = -1 if overshoot.get(name) else 1
@@ -31,9 +32,9 @@ def run_post(tmp_path, capsys, columns):
     return code, parse_figures(output.out), output.err
 
 
-@pytest.mark.parametrize("slowest", ["igyr", "irep"])
+@pytest.mark.parametrize("slowest", ["igyr", "irep", "ifix"])
 def test_settling_of_known_exponentials(tmp_path, capsys, slowest):
-    taus = {name: 1 * NS for name in ("igyr", "ineg", "ibuf", "irep")}
+    taus = {output: 1 * NS for output in OUTPUTS}
     taus[slowest] = 3 * NS
     code, figures, error = run_post(tmp_path, capsys, wake_currents(taus))
     assert code == 0, error
@@ -44,7 +45,7 @@ def test_settling_of_known_exponentials(tmp_path, capsys, slowest):
 
 
 def test_overshoot_is_judged_from_above(tmp_path, capsys):
-    taus = {name: 1 * NS for name in ("igyr", "ineg", "ibuf", "irep")}
+    taus = {output: 1 * NS for output in OUTPUTS}
     taus["ineg"] = 2 * NS
     code, figures, error = run_post(tmp_path, capsys, wake_currents(taus, overshoot={"ineg": True}))
     assert code == 0, error
@@ -52,24 +53,25 @@ def test_overshoot_is_judged_from_above(tmp_path, capsys):
 
 
 def test_output_still_moving_fails(tmp_path, capsys):
-    taus = {name: 1 * NS for name in ("igyr", "ineg", "ibuf", "irep")}
+    taus = {output: 1 * NS for output in OUTPUTS}
     taus["ibuf"] = 40 * NS
     code, _, error = run_post(tmp_path, capsys, wake_currents(taus))
     assert code == 1
     assert "still outside 1%" in error
 
 
-def test_reversed_output_fails(tmp_path, capsys):
-    columns = wake_currents({name: 1 * NS for name in ("igyr", "ineg", "ibuf", "irep")})
-    columns["igyr"] = -columns["igyr"]
+@pytest.mark.parametrize("name, direction", [("igyr", "out of"), ("ifix", "into")])
+def test_reversed_output_fails(tmp_path, capsys, name, direction):
+    columns = wake_currents({output: 1 * NS for output in OUTPUTS})
+    columns[name] = -columns[name]
     code, _, error = run_post(tmp_path, capsys, columns)
     assert code == 1
-    assert "must flow out" in error
+    assert f"{name} ends at" in error and f"must flow {direction} the block" in error
 
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_garbled_input_fails(tmp_path, capsys, fault):
-    columns = wake_currents({name: 1 * NS for name in ("igyr", "ineg", "ibuf", "irep")})
+    columns = wake_currents({output: 1 * NS for output in OUTPUTS})
     path = write_faulty(tmp_path / "biasgen.txt", columns, fault, "irep")
     code = bias_settling.main([str(path)])
     error = capsys.readouterr().err

@@ -21,7 +21,7 @@ iref 0 iref pwl(0 0 {t_en} 0 {t_en+1n} 10u)
 rref iref 0 10meg
 cref iref 0 200f
 
-xbias vdd 0 iref code0 code1 code2 vtune en igyr ineg ibuf irep biasgen
+xbias vdd 0 iref code0 code1 code2 vtune en igyr ineg ibuf irep ifix biasgen
 
 .control
 set num_threads=1
@@ -53,7 +53,8 @@ foreach case 1 2 3
   let ineg = i(vmneg)
   let ibuf = i(vmbuf)
   let irep = i(vmrep)
-  wrdata biasgen_{$tag}.txt en igyr ineg ibuf irep
+  let ifix = i(vmfix)
+  wrdata biasgen_{$tag}.txt en igyr ineg ibuf irep ifix
   destroy all
 end
 .endc

@@ -18,7 +18,7 @@ rtune vtune_src vtune 10k
 iref 0 iref 10u
 rref iref 0 10meg
 
-xbias vdd 0 iref code0 code1 code2 vtune en igyr ineg ibuf irep biasgen
+xbias vdd 0 iref code0 code1 code2 vtune en igyr ineg ibuf irep ifix biasgen
 
 .control
 set num_threads=1
@@ -35,7 +35,8 @@ foreach code 0 1 2 3 4 5 6 7
   let ineg = i(vmneg)
   let ibuf = i(vmbuf)
   let irep = i(vmrep)
-  wrdata biasgen_mismatch_c{$code}.txt igyr ineg ibuf irep
+  let ifix = i(vmfix)
+  wrdata biasgen_mismatch_c{$code}.txt igyr ineg ibuf irep ifix
   destroy all
 end
 .endc
