@@ -8,6 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/gds/resonator.gds
 HOME ?= /tmp/iglint-home
+# Parallel ngspice runs of the long sweeps, kept low because the machines are shared
+JOBS ?= 2
 
 .PHONY: all setup netlists layout layout_png test wake tuning sleep gyrator_ac stability crossings biasgen_block biasgen_mismatch mismatch_50 signoff check clean
 
@@ -83,7 +85,7 @@ BLOCK_CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(MAIN_CORNERS) $(CR
 
 biasgen_block: setup netlists layout
 	rm -rf build/biasgen_block
-	signoff sim benches/blocks.toml biasgen --corner $(BLOCK_CORNERS) --at band=0,1 -j 3 --out build/biasgen_block
+	signoff sim benches/blocks.toml biasgen --corner $(BLOCK_CORNERS) --at band=0,1 -j $(JOBS) --out build/biasgen_block
 
 # Output currents of the bias generator alone under the same 50 seeds, at tt.
 BIAS_CURRENTS := $(foreach code,0 4 7,igyr_ua_c$(code)_v300 igyr_ua_c$(code)_v1500 ineg_ua_c$(code)_v300) ibuf_ua irep_ua ifix_ua
@@ -91,7 +93,7 @@ BIAS_CURRENTS := $(foreach code,0 4 7,igyr_ua_c$(code)_v300 igyr_ua_c$(code)_v15
 biasgen_mismatch: setup netlists layout
 	rm -rf build/biasgen_mismatch
 	@status=0; \
-	signoff sim benches/blocks.toml biasgen_mismatch --corner tt --samples $(MISMATCH_SAMPLES) -j 3 --out build/biasgen_mismatch || status=1; \
+	signoff sim benches/blocks.toml biasgen_mismatch --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/biasgen_mismatch || status=1; \
 	python3 -m iglint.samples build/biasgen_mismatch --spread $(BIAS_CURRENTS) --worst step_margin_pct || status=1; \
 	exit $$status
 
@@ -103,10 +105,10 @@ MISMATCH_OVERLAPS := overlap_pct_c0_c1 overlap_pct_c3_c4 overlap_pct_c4_c5 overl
 mismatch_50: setup netlists layout
 	rm -rf build/mismatch_50
 	@status=0; \
-	signoff sim benches/blocks.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) --at band=0,1 -j 3 \
+	signoff sim benches/blocks.toml mismatch --corner tt --samples $(MISMATCH_SAMPLES) --at band=0,1 -j $(JOBS) \
 		--out build/mismatch_50/tt || status=1; \
 	signoff sim benches/blocks.toml mismatch_edge --corner ff_cold_bottom,ss_cold_top --samples $(MISMATCH_SAMPLES) \
-		--at band=0,1 -j 3 --out build/mismatch_50/edge || status=1; \
+		--at band=0,1 -j $(JOBS) --out build/mismatch_50/edge || status=1; \
 	echo; echo "== tt"; \
 	python3 -m iglint.samples build/mismatch_50/tt --spread $(MISMATCH_FREQUENCIES) --worst $(MISMATCH_OVERLAPS) || status=1; \
 	echo; echo "== coverage edges"; \
