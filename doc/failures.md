@@ -111,3 +111,13 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: in `signoff sim signoff/iglint.toml tuning --corner tt` with eight mismatch samples (schematic neggm with the amplitude loop, extracted resonator), the first point of the low band (code 0, VTUNE = 0.3 V) failed in five samples with "no oscillation (4 cycles in the measured window, at least 2 in each half needed)".
 - Cause: the point oscillated, but near 170 to 230 MHz, and a 24 ns window holds fewer than two whole cycles in each half below about 250 MHz.
 - Fix: each point gets 44 ns and the post measures the last 30 ns, which holds two cycles a half down to about 140 MHz.
+
+## Bias generator settled in 22 to 36 ns
+- Seen: the biasgen block bench (`signoff sim benches/blocks.toml biasgen`, schematic biasgen into every receiving block, extracted resonator) settled its outputs within 1% in 22.2 to 35.7 ns over tt, ss_cold, ss_hot, ff_cold and ff_hot, against the plan's 15 ns. IBUF and IREP were last at every corner, and IGYR at code 0 and VTUNE = 0.3 V took 35.6 ns at ss_cold.
+- Cause: the cascode gate lines VCP and VCPB are fed through RS and RB (about 18 kohm) and carry the gates of every cascode (W x L of 96 and 104 um²), so they settle with a time constant near 10 ns. While VCP falls, part of the N0 current charges it instead of flowing in SUM. The tune diode DNP also wakes from VSS on about 0.5 uA at VTUNE = 0.3 V, so the last 2.5% of IGYR arrives about 35 ns after EN.
+- Tries, none kept (single-case runs of the same bench with an edited netlist):
+  - Cascodes at L=0.5 with W/L held. IBUF and IREP settled in 12 to 14 ns at ss_cold, tt and ff_hot, but IGYR at code 0 still took 32.7 ns at ss_cold because of DNP.
+  - A PMOS switch lifting DNP to VDD during PW as well. 29.7 ns, because the diode still ran on 0.5 uA.
+  - A standing quarter unit (2.5 uA) into DNP as well, taken back out by an equal copy into SUM. Worst 16.1 ns at ss_cold and 9 to 14 ns at tt and ff_hot, but the DC bench (`biasgen_mismatch --samples 0`) moved IGYR at code 0 by +1.8% at tt and +4.9% at ff_hot. About half came from the shorter cascodes, whose lower output resistance lets the SUM side and the 0.45 to 0.95 V loads differ. The other half came from the cancelling copy, whose cascode has almost no drain-source voltage at ff_hot, where SUM sits 0.43 V below VDD. What kept ss_cold at 16 ns was the tune reference XN2, which rises only with the PMOS bias line and turns MNR on before the offset mirror (BT) follows.
+  - Larger precharge caps on SUM, VCP, PB and VCPB changed nothing, and a precharge cap on XN2 gained only 0.6 ns.
+- Fix: open. A cancelling copy into DT, the source of MKD, would leave the copies into DNP and DT both with headroom. The cascode lines need a lower drive impedance than RS and RB, or precharges that track VDD minus a gate drop rather than a fraction of VDD. XN2 needs to arrive with the PMOS bias.
