@@ -117,3 +117,13 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Cause: the proportional loop has a gain of about 2 from the detector to the steering pair, so at code 0, where the start tail is about ten times what the oscillation needs, the loop stops with a third of the steering current still in the tail. The preamplifier's low-threshold inputs sit near 0.2 V and leave its loads little headroom (design review B3), and the replica's higher density cuts the tail before any swing (B5).
 - Tried: a five-transistor error amplifier (regular-threshold PMOS inputs W=8 L=1 on a mirror load, output on ME1), followers W=8 L=1 and a same-size replica whose sinks are 0.5 and 0.23 INEG, so the replica is 1.1 times less dense and the tail is fully on at zero swing, and gate resistors of L=28 on the replica's midpoint. One-case wake runs at tt (same netlists): the detector error settles to 1 to 2 mV, the compression falls from 38 to 21% (band 1, code 0, VTUNE = 0.3 V), from 53 to 31% (band 0, same point) and from 17 to 14% (band 1, code 7, VTUNE = 1.5 V), but band 0 at code 0 now settles in 39 ns instead of 23 ns. The same three cases at ss_cold settle in 22 to 73 ns with 47 to 52% compression at code 0, and at ff_hot the code 0 cases take 90 to 110 ns to settle at 210 to 233 mVpp, because the integrating loop creeps to its final tail.
 - Why it is not enough: the followers' mean output rises with the square of the swing at small swings, so a threshold for 150 mVpp at code 0 is a replica density only 4% below the followers', far inside the detector's mismatch. Not kept on main. The next try must raise the detector's gain at small swings or widen the gyrator's linear range at low currents.
+
+## Bias generator settled in 22 to 36 ns
+- Seen: the biasgen block bench (`signoff sim benches/blocks.toml biasgen`, schematic biasgen into every receiving block, extracted resonator) settled its outputs within 1% in 22.2 to 35.7 ns over tt, ss_cold, ss_hot, ff_cold and ff_hot, against the plan's 15 ns. IBUF and IREP were last at every corner, and IGYR at code 0 and VTUNE = 0.3 V took 35.6 ns at ss_cold.
+- Cause: the cascode gate lines VCP and VCPB are fed through RS and RB (about 18 kohm) and carry the gates of every cascode (W x L of 96 and 104 um²), so they settle with a time constant near 10 ns. While VCP falls, part of the N0 current charges it instead of flowing in SUM. The tune diode DNP also wakes from VSS on about 0.5 uA at VTUNE = 0.3 V, so the last 2.5% of IGYR arrives about 35 ns after EN.
+- Tries, none kept (single-case runs of the same bench with an edited netlist):
+  - Cascodes at L=0.5 with W/L held. IBUF and IREP settled in 12 to 14 ns at ss_cold, tt and ff_hot, but IGYR at code 0 still took 32.7 ns at ss_cold because of DNP.
+  - A PMOS switch lifting DNP to VDD during PW as well. 29.7 ns, because the diode still ran on 0.5 uA.
+  - A standing quarter unit (2.5 uA) into DNP as well, taken back out by an equal copy into SUM. Worst 16.1 ns at ss_cold and 9 to 14 ns at tt and ff_hot, but the DC bench (`biasgen_mismatch --samples 0`) moved IGYR at code 0 by +1.8% at tt and +4.9% at ff_hot. About half came from the shorter cascodes, whose lower output resistance lets the SUM side and the 0.45 to 0.95 V loads differ. The other half came from the cancelling copy, whose cascode has almost no drain-source voltage at ff_hot, where SUM sits 0.43 V below VDD. What kept ss_cold at 16 ns was the tune reference XN2, which rises only with the PMOS bias line and turns MNR on before the offset mirror (BT) follows.
+  - Larger precharge caps on SUM, VCP, PB and VCPB changed nothing, and a precharge cap on XN2 gained only 0.6 ns.
+- Fix: open. A cancelling copy into DT, the source of MKD, would leave the copies into DNP and DT both with headroom. The cascode lines need a lower drive impedance than RS and RB, or precharges that track VDD minus a gate drop rather than a fraction of VDD. XN2 needs to arrive with the PMOS bias.
