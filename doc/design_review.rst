@@ -212,6 +212,9 @@ loop, headroom of the returns and stability showed no fault in those decks.
        saturation edge), so the chain's gain is 0.4 to 0.9, not 2.5.
      - high
      - Open. Lower the preamplifier's output common mode or raise VDET by about 0.3 V.
+       A regular-threshold five-transistor error amplifier cleared the headroom in
+       one-case wake runs but slowed the wake at ss_cold and ff_hot, so it was not kept
+       (failure note on the high-gain error amplifier).
      - The amplitude step bench (step_pct per uA of reference step).
    * - B4
      - Detector against replica offset is 28 mV (1 sigma), as large as the settled
@@ -225,6 +228,8 @@ loop, headroom of the returns and stability showed no fault in those decks.
      - high
      - Open. A replica at lower density raised the settled swing to 600 to 840 mVpp in
        one-case wake runs, so the density waits for B3.
+       With the error amplifier above, a replica 1.1 times less dense kept the tail fully
+       on at zero swing, and that try was not kept either.
      - Rows main and startup under mismatch (eight samples in the tuning bench).
    * - B6
      - faststart's PCAS pull turns the returns on for 6 ns before the tail, 100 to
