@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/iglint.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/gds/resonator.gds
+LAYOUTS := build/gds/resonator.gds build/gds/neggm.gds
 HOME ?= /tmp/iglint-home
 # Parallel ngspice runs of the long sweeps, kept low because the machines are shared
 JOBS ?= 2

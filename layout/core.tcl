@@ -44,6 +44,7 @@ set track_width 0.4
 set strap_width 0.26
 set device_gap 1.2
 set margin 1.0
+set tap_overhang 0.5  ;# tap strips beyond the outer items of their row
 
 # Device cells are saved beside the build so that their contacts can be read back.
 set root [pwd]
@@ -94,14 +95,18 @@ proc device {cell type params} {
     save $cell
 }
 
+# Magic saves a cell without a magscale line, in units of 10 nm, when all of its
+# shapes lie on that grid.
 proc shapes {cell layer} {
     set found {}
     set current ""
+    set unit 0.01
     set file [open $::work/$cell.mag]
     foreach line [split [read $file] \n] {
+        if {[regexp {^magscale (\S+) (\S+)} $line -> up down]} { set unit [expr {0.01 * $up / $down}] }
         if {[regexp {^<< (\S+) >>} $line -> current]} continue
         if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend found [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+            lappend found [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
         }
     }
     close $file
@@ -357,6 +362,23 @@ proc units {name cell count mirrored args} {
     return $items
 }
 
+# A long resistor is a chain of equal segments in series, which LVS merges. The
+# first segment takes FROM on its upper head, or on its lower head with first d.
+proc chain {name cell count from to {first u}} {
+    set items {}
+    set previous $from
+    for {set i 1} {$i <= $count} {incr i} {
+        set next [expr {$i == $count ? $to : "${name}_$i"}]
+        if {($i % 2) == ($first eq "u")} {
+            lappend items [list res ${name}_$i $cell 0 $previous $next]
+        } else {
+            lappend items [list res ${name}_$i $cell 0 $next $previous]
+        }
+        set previous $next
+    }
+    return $items
+}
+
 proc item_width {item} {
     if {[lindex $item 0] eq "riser"} { return 0.6 }
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
@@ -456,8 +478,8 @@ proc draw_tap {name} {
     set tap $::row_tap($name)
     if {$tap ni {n p}} return
     lassign $::row_span($name) x1 x2
-    set x1 [expr {$x1 - 0.5}]
-    set x2 [expr {$x2 + 0.5}]
+    set x1 [expr {$x1 - $::tap_overhang}]
+    set x2 [expr {$x2 + $::tap_overhang}]
     set half [expr {$::row_height($name) / 2}]
     lassign [row_channels $::row_y($name)] above below
     if {$tap eq "n"} {
@@ -487,7 +509,8 @@ proc draw_tap {name} {
 # on the left for the P side, on the right for the N side, and on both sides for
 # shared nets. Nets that stay above the MIM rows keep their spines beside the
 # devices, and the others go outside the MIM rows. Every track is given the length
-# of its mirror image.
+# of its mirror image. In a cell begun as not symmetric, only the side nets keep
+# that rule, and a shared net has one spine, on the left.
 proc route {} {
     set near 1e9
     set far 1e9
@@ -531,8 +554,10 @@ proc route {} {
         set x [expr {[set $zone($net)] - $slot($zone($net)) * $::spine_pitch}]
         incr slot($zone($net))
         set partner [other_side $net]
-        if {$partner eq $net} {
+        if {$partner eq $net && $::symmetric} {
             set spine($net) [list $x [expr {-$x}]]
+        } elseif {$partner eq $net} {
+            set spine($net) [list $x]
         } else {
             set spine($net) [list $x]
             set spine($partner) [list [expr {-$x}]]
@@ -543,14 +568,19 @@ proc route {} {
     foreach key [array names ::pins] {
         lassign [split $key ,] channel net
         set partner [other_side $net]
-        set xs [concat $::pins($key) [lmap x $::pins($channel,$partner) {expr {-$x}}]]
+        set xs $::pins($key)
+        if {$partner ne $net || $::symmetric} {
+            lappend xs {*}[lmap x $::pins($channel,$partner) {expr {-$x}}]
+        }
         if {[info exists spine($net)]} {
-            set xs [concat $xs $spine($net) [lmap x $spine($partner) {expr {-$x}}]]
+            lappend xs {*}$spine($net)
+            if {$partner ne $net || $::symmetric} { lappend xs {*}[lmap x $spine($partner) {expr {-$x}}] }
         }
         set y [track_y $channel $net]
         set half [expr {$::track_width / 2}]
-        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {$y - $half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$y + $half}]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $left + 0.7)}]
+        rect metal3 $left [expr {$y - $half}] $right [expr {$y + $half}]
         if {[info exists spine($net)]} {
             lappend levels($net) $y
             foreach x $spine($net) { via3 $x $y }
@@ -577,7 +607,8 @@ proc route {} {
 # CELL FLOW
 # Each cell starts from empty channels and rows, and is written flat. The device
 # cells alone break the tap and metal area rules that the wiring around them meets.
-proc begin_cell {name} {
+proc begin_cell {name {symmetric 1}} {
+    set ::symmetric $symmetric
     set ::channels {}
     set ::rows {}
     set ::risen {}
@@ -739,18 +770,8 @@ row b_nodes p {
 row b_banks rail {} [units CKBP resonator_bank_b $bank_b_count 0 KBP]
 
 # bias resistors, the VCG replica and its MIM, the bias mirror and the band inverter
-# R2R is drawn as equal segments in series to keep the row short, and LVS merges them.
-set r2r_row {{res RXR resonator_rxr 0 XR IREP}}
-set previous XR
-for {set i 1} {$i <= $r2r_segments} {incr i} {
-    set next [expr {$i == $r2r_segments ? "S2R" : "R2R_$i"}]
-    if {$i % 2} {
-        lappend r2r_row [list res R2R_$i resonator_r2r 0 $previous $next]
-    } else {
-        lappend r2r_row [list res R2R_$i resonator_r2r 0 $next $previous]
-    }
-    set previous $next
-}
+# R2R is drawn as a chain to keep the row short.
+set r2r_row [concat {{res RXR resonator_rxr 0 XR IREP}} [chain R2R resonator_r2r $r2r_segments XR S2R]]
 lappend r2r_row {mos M2R resonator_m2r 0 {{VCG u} {S2R u}} {VCG u}}
 lappend r2r_row {mim CCG resonator_cap_cg 0 VCG VSS d}
 lappend r2r_row {res RCR resonator_rcr 0 VSS IREP}
@@ -769,5 +790,171 @@ finish_cell {top sources drain common_gate source2 common_source intp
 } {
     XR plate
 }
+
+# NEGGM
+begin_cell neggm 0
+
+# The tap strips reach further out, so that their straps clear the head of a
+# resistor at the end of a row.
+set tap_overhang 0.8
+
+# The pair, the returns, the tail and the steering pair are split in halves for
+# common-centroid rows. Each resistor chain keeps the schematic's total length.
+set pair_size     {w 2.0  l 0.15 nf 2}
+set return_size   {w 3.0  l 0.5  nf 2}
+set tail_size     {w 4.0  l 0.5  nf 3}
+set steer_size    {w 4.0  l 0.5  nf 4}
+set follower_size {w 4.0  l 0.5  nf 1}
+set replica_size  {w 4.8  l 0.5  nf 1}
+set sink_size     {w 2.4  l 0.5  nf 1}
+set mirror_size   {w 4.0  l 0.5  nf 1}
+set source_size   {w 4.0  l 0.5  nf 3}
+set load_size     {w 2.0  l 0.5  nf 1}
+set cross_size    {w 1.2  l 0.5  nf 1}
+set unit_size     {w 1.0  l 0.5  nf 1}
+set small_size    {w 2.0  l 0.5  nf 1}
+set bias_size     {w 3.75 l 0.5  nf 1}
+set m1r_size      {w 0.42 l 0.15 nf 1}
+
+set rba_segments 3
+set rma_segments 7
+set rf_segments  2
+set rba_length [expr {28.0 / $rba_segments}]
+set rma_length [expr {100.0 / $rma_segments}]
+set rf_length  [expr {20.0 / $rf_segments}]
+
+set cap_cc 7.0
+set cap_vb 4.0
+set cap_f  2.0
+
+device neggm_pair nfet_01v8_lvt $pair_size
+device neggm_pair_dummy nfet_01v8_lvt [dict replace $pair_size nf 1]
+device neggm_return pfet_01v8 $return_size
+device neggm_return_dummy pfet_01v8 [dict replace $return_size nf 1]
+device neggm_tail nfet_01v8_lvt $tail_size
+device neggm_steer pfet_01v8_lvt $steer_size
+device neggm_steer_dummy pfet_01v8_lvt [dict replace $steer_size nf 1]
+device neggm_follower nfet_01v8_lvt $follower_size
+device neggm_replica nfet_01v8_lvt $replica_size
+device neggm_sink nfet_01v8_lvt $sink_size
+device neggm_nmirror nfet_01v8_lvt $mirror_size
+device neggm_pmirror pfet_01v8 $mirror_size
+device neggm_source pfet_01v8 $source_size
+device neggm_load nfet_01v8_lvt $load_size
+device neggm_cross nfet_01v8_lvt $cross_size
+device neggm_nunit nfet_01v8_lvt $unit_size
+device neggm_punit pfet_01v8 $unit_size
+device neggm_psmall pfet_01v8 $small_size
+device neggm_amp pfet_01v8_lvt $mirror_size
+device neggm_bias pfet_01v8 $bias_size
+device neggm_m1r nfet_01v8_lvt $m1r_size
+device neggm_rba res_high_po_0p35 [list l $rba_length]
+device neggm_rma res_high_po_0p35 [list l $rma_length]
+device neggm_rf res_high_po_0p35 [list l $rf_length]
+device neggm_cap_cc cap_mim_m3_1 [list w $cap_cc l $cap_cc]
+device neggm_cap_vb cap_mim_m3_1 [list w $cap_vb l $cap_vb]
+device neggm_cap_f cap_mim_m3_1 [list w $cap_f l $cap_f]
+load $build
+
+set side_nets {TANKP TANKN GA GB}
+foreach name {RBA RMA} partner {RBB RMB} {
+    for {set i 1} {$i < $rma_segments} {incr i} { lappend side_nets ${name}_$i ${partner}_$i }
+}
+
+# channels, top to bottom, each listing its tracks from the top
+# The tank channel holds the tank tracks alone, and the gate nodes stay in the
+# channel under the pair, so that neither needs a spine.
+channel top {VDD - PCAS}
+channel tank {TANKN - TANKP}
+channel gates {VSS - GA - GB - TAIL {RBA_2 RBB_2} {RMA_2 RMB_2} {RMA_4 RMB_4} {RMA_6 RMB_6} RF_1}
+channel detect {VDD VSS VBR {RBA_1 RBB_1} {RMA_1 RMB_1} {RMA_3 RMB_3} {RMA_5 RMB_5} VDET VREF VDF VBN NC PCAS}
+channel bias {INEG VSS VBN VDF VREF NF PIB OA OB NC IFIX PBIAS VDD}
+channel steer {ES AS VSS}
+
+# returns, ABBA with dummies, beside their reference
+row returns n {
+    {mos DRL neggm_return_dummy 0 {{VDD u} {VDD u}} {VDD u}}
+    {mos MRPA neggm_return 0 {{VDD u} {TANKP d} {VDD u}} {PCAS u}}
+    {mos MRNA neggm_return 0 {{VDD u} {TANKN d} {VDD u}} {PCAS u}}
+    {mos MRNB neggm_return 1 {{VDD u} {TANKN d} {VDD u}} {PCAS u}}
+    {mos MRPB neggm_return 1 {{VDD u} {TANKP d} {VDD u}} {PCAS u}}
+    {mos DRR neggm_return_dummy 1 {{VDD u} {VDD u}} {VDD u}}
+} {} {
+    {mos MPC neggm_pmirror 0 {{VDD u} {PCAS u}} {PCAS u}}
+}
+
+# cross-coupled pair, ABBA with dummies, between its coupling MIMs
+row pair p {
+    {mos DPL neggm_pair_dummy 0 {{VSS d} {VSS d}} {VSS d}}
+    {mos MPAA neggm_pair 0 {{TAIL d} {TANKP u} {TAIL d}} {GA d}}
+    {mos MPBA neggm_pair 0 {{TAIL d} {TANKN u} {TAIL d}} {GB d}}
+    {mos MPBB neggm_pair 1 {{TAIL d} {TANKN u} {TAIL d}} {GB d}}
+    {mos MPAB neggm_pair 1 {{TAIL d} {TANKP u} {TAIL d}} {GA d}}
+    {mos DPR neggm_pair_dummy 1 {{VSS d} {VSS d}} {VSS d}}
+} {
+    {mim CCA neggm_cap_cc 0 TANKN GA d}
+}
+
+# detector followers about their replica, then the tail halves, the gate bias
+# resistors and the detector filter
+row detector p {
+    {mos DDL neggm_follower 0 {{VSS d} {VSS d}} {VSS d}}
+    {mos MDP neggm_follower 0 {{VDD d} {VDET d}} {GA u}}
+    {mos MDR neggm_replica 0 {{VDD d} {VREF d}} {VBR d}}
+    {mos MDN neggm_follower 1 {{VDD d} {VDET d}} {GB u}}
+    {mos DDR neggm_follower 1 {{VSS d} {VSS d}} {VSS d}}
+} [concat \
+    {{mos MTA neggm_tail 0 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
+    [chain RBA neggm_rba $rba_segments GA VBN] \
+    [chain RMA neggm_rma $rma_segments GA VBR]] \
+    [chain RF neggm_rf $rf_segments VDET VDF d]
+
+# current mirrors, the preamplifier's loads and the filter and bias MIMs
+row mirrors p {
+    {mim CVB neggm_cap_vb 0 VBN VSS d}
+    {mos M1R neggm_m1r 0 {{VBN u} {VSS d}} {VBN u}}
+    {riser RVB {} 0 VBN}
+    {mos MD0 neggm_nmirror 0 {{INEG d} {VSS d}} {INEG d}}
+    {mos MXI neggm_nunit 0 {{PIB d} {VSS d}} {INEG d}}
+    {mos MNC neggm_nmirror 0 {{NC u} {VSS d}} {NC u}}
+    {mos MNP neggm_nmirror 0 {{PCAS u} {VSS d}} {NC u}}
+    {riser RNC {} 0 NC}
+    {mos MDS neggm_sink 0 {{VDET u} {VSS d}} {NF d}}
+    {mos MNF neggm_nmirror 0 {{NF d} {VSS d}} {NF d}}
+    {mos MRS neggm_sink 0 {{VREF u} {VSS d}} {NF d}}
+    {mos MLA neggm_load 0 {{OA d} {VSS d}} {OA d}}
+    {mos MXA neggm_cross 0 {{OA d} {VSS d}} {OB d}}
+    {mos MXB neggm_cross 1 {{OB d} {VSS d}} {OA d}}
+    {mos MLB neggm_load 1 {{OB d} {VSS d}} {OB d}}
+    {mim CF neggm_cap_f 0 VDF VSS d}
+    {riser RVDF {} 0 VDF}
+    {mim CR neggm_cap_f 0 VREF VSS d}
+    {riser RVREF {} 0 VREF}
+}
+
+# steering pair, ABBA with dummies, between the preamplifier and the IFIX mirror
+row steering n {
+    {mos DEL neggm_steer_dummy 0 {{VDD u} {VDD u}} {VDD u}}
+    {mos ME1A neggm_steer 0 {{NC u} {ES d} {NC u} {ES d} {NC u}} {OB u}}
+    {mos ME2A neggm_steer 0 {{VSS d} {ES d} {VSS d} {ES d} {VSS d}} {OA u}}
+    {mos ME2B neggm_steer 1 {{VSS d} {ES d} {VSS d} {ES d} {VSS d}} {OA u}}
+    {mos ME1B neggm_steer 1 {{NC u} {ES d} {NC u} {ES d} {NC u}} {OB u}}
+    {mos DER neggm_steer_dummy 1 {{VDD u} {VDD u}} {VDD u}}
+} {} {
+    {mos MPK neggm_bias 0 {{VDD u} {VBN u}} {PBIAS u}}
+    {mos MPI neggm_punit 0 {{VDD u} {PIB u}} {PIB u}}
+    {mos MESI neggm_psmall 0 {{VDD u} {ES d}} {PIB u}}
+    {mos MES neggm_source 0 {{VDD u} {ES d} {VDD u} {ES d}} {IFIX u}}
+} {
+    {mos MAS neggm_psmall 0 {{VDD u} {AS d}} {IFIX u}}
+    {mos MA1 neggm_amp 0 {{AS d} {OA u}} {VDF u}}
+    {mos MA2 neggm_amp 1 {{AS d} {OB u}} {VREF u}}
+    {mos MPF neggm_pmirror 0 {{VDD u} {IFIX u}} {IFIX u}}
+    {mos MXN neggm_pmirror 0 {{VDD u} {NF u}} {IFIX u}}
+}
+
+finish_cell {top returns tank pair gates detector detect mirrors bias steering steer} {
+    VDD top VSS gates TANKP tank TANKN tank INEG bias IFIX bias PCAS top PBIAS bias
+} {}
 
 quit -noprompt
