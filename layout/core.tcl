@@ -866,9 +866,9 @@ foreach name {RBA RMA} partner {RBB RMB} {
 # channel under the pair, so that neither needs a spine.
 channel top {VDD - PCAS}
 channel tank {TANKN - TANKP}
-channel gates {VSS - GA - GB - TAIL {RBA_2 RBB_2} {RMA_2 RMB_2} {RMA_4 RMB_4} {RMA_6 RMB_6} RF_1}
-channel detect {VDD VSS VBR {RBA_1 RBB_1} {RMA_1 RMB_1} {RMA_3 RMB_3} {RMA_5 RMB_5} VDET VREF VDF VBN NC PCAS}
-channel bias {INEG VSS VBN VDF VREF NF PIB OA OB NC IFIX PBIAS VDD}
+channel gates {VSS - GA - GB - TAIL {RBA_2 RBB_2} {RMA_1 RMB_1} {RMA_3 RMB_3} {RMA_5 RMB_5} RF_1}
+channel detect {VDD VSS VBR {RBA_1 RBB_1} {RMA_2 RMB_2} {RMA_4 RMB_4} {RMA_6 RMB_6} VDET VREF VDF VBN NC PCAS}
+channel bias {INEG VSS VBN VDF VREF NF PIB OA OB - NC IFIX PBIAS VDD}
 channel steer {ES AS VSS}
 
 # returns, ABBA with dummies, beside their reference
@@ -897,6 +897,7 @@ row pair p {
 
 # detector followers about their replica, then the tail halves, the gate bias
 # resistors and the detector filter
+# RMA starts from its VBR end, so that the replica's gate node stays near the centre.
 row detector p {
     {mos DDL neggm_follower 0 {{VSS d} {VSS d}} {VSS d}}
     {mos MDP neggm_follower 0 {{VDD d} {VDET d}} {GA u}}
@@ -905,8 +906,8 @@ row detector p {
     {mos DDR neggm_follower 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{mos MTA neggm_tail 0 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
-    [chain RBA neggm_rba $rba_segments GA VBN] \
-    [chain RMA neggm_rma $rma_segments GA VBR]] \
+    [chain RMA neggm_rma $rma_segments VBR GA d] \
+    [chain RBA neggm_rba $rba_segments GA VBN]] \
     [chain RF neggm_rf $rf_segments VDET VDF d]
 
 # current mirrors, the preamplifier's loads and the filter and bias MIMs

@@ -9,8 +9,9 @@ xfs VDD VSS EN enb tankp tankn intp intn pbias pcas vcg faststart
 xbuf VDD VSS tankp tankn ibuf EN LOP LON cmlbuf
 
 * WIRE LOADS
-* Routes between blocks, 20 fF per 100 um of metal 2. The resonator's own wiring comes
-* from its extracted layout, so the tank keeps only its 30 um route to neggm and the buffer.
+* Routes between blocks, 20 fF per 100 um of metal 2. The resonator's and neggm's own
+* wiring comes from their extracted layouts, so the tank keeps only its 30 um route to
+* neggm and the buffer.
 cw_tankp tankp VSS 6f
 cw_tankn tankn VSS 6f
 cw_igyr igyr VSS 20f
