@@ -45,6 +45,7 @@ set strap_width 0.26
 set device_gap 1.2
 set margin 1.0
 set tap_overhang 0.5  ;# tap strips beyond the outer items of their row
+set resistor_gap 1.2  ;# between neighbouring resistors
 
 # Device cells are saved beside the build so that their contacts can be read back.
 set root [pwd]
@@ -262,14 +263,23 @@ proc mos {instance cell x y mirrored stripes gate} {
 }
 
 # A resistor's upper head goes to the channel above and its lower head below.
+# The heads of a joined net are tied to each other on metal1 instead.
 proc resistor {instance cell x y mirrored upper lower} {
     place $instance $cell $x $y $mirrored
     lassign [row_channels $y] above below
     set heads [shapes $cell metal1]
     set up [bounds [lmap r $heads {expr {[lindex $r 1] > 0 ? $r : [continue]}}]]
     set down [bounds [lmap r $heads {expr {[lindex $r 3] < 0 ? $r : [continue]}}]]
-    strap $upper $x [expr {$y + ([lindex $up 1] + [lindex $up 3]) / 2}] $above
-    strap $lower $x [expr {$y + ([lindex $down 1] + [lindex $down 3]) / 2}] $below
+    foreach net [list $upper $lower] head [list $up $down] channel [list $above $below] {
+        set head_y [on_grid [expr {$y + ([lindex $head 1] + [lindex $head 3]) / 2}]]
+        if {$net ni $::joined && [other_side $net] ni $::joined} {
+            strap $net $x $head_y $channel
+        } elseif {[info exists ::heads($net)]} {
+            rect metal1 [lindex $::heads($net) 0] [expr {$head_y - 0.15}] $x [expr {$head_y + 0.15}]
+        } else {
+            set ::heads($net) [list $x $head_y]
+        }
+    }
 }
 
 # A MIM unit's top plate goes to the channel above. Its bottom plate goes to the
@@ -364,11 +374,14 @@ proc units {name cell count mirrored args} {
 
 # A long resistor is a chain of equal segments in series, which LVS merges. The
 # first segment takes FROM on its upper head, or on its lower head with first d.
-proc chain {name cell count from to {first u}} {
+# In a joined chain, neighbouring segments are tied head to head, and the nets
+# between them need no track.
+proc chain {name cell count from to {first u} {joined 0}} {
     set items {}
     set previous $from
     for {set i 1} {$i <= $count} {incr i} {
         set next [expr {$i == $count ? $to : "${name}_$i"}]
+        if {$joined && $i < $count} { lappend ::joined $next }
         if {($i % 2) == ($first eq "u")} {
             lappend items [list res ${name}_$i $cell 0 $previous $next]
         } else {
@@ -384,6 +397,7 @@ proc item_width {item} {
     lassign [size_of [lindex $item 2]] x1 y1 x2 y2
     set extra [expr {[lindex $item 0] eq "mos" ? 0.7 : 0}]
     if {[lindex $item 0] eq "mim" && [llength $item] > 5} { set extra 0.8 }
+    if {[lindex $item 0] eq "res"} { set extra [expr {($::resistor_gap - $::device_gap) / 2}] }
     return [expr {$x2 - $x1 + 2 * $extra}]
 }
 
@@ -612,8 +626,9 @@ proc begin_cell {name {symmetric 1}} {
     set ::channels {}
     set ::rows {}
     set ::risen {}
+    set ::joined {}
     foreach table {channel_nets channel_top channel_bottom pins row_tap row_items row_span
-                   row_height row_y row_bottom rail_top} {
+                   row_height row_y row_bottom rail_top heads} {
         array unset ::$table
     }
     set ::top $name
@@ -795,8 +810,10 @@ finish_cell {top sources drain common_gate source2 common_source intp
 begin_cell neggm 0
 
 # The tap strips reach further out, so that their straps clear the head of a
-# resistor at the end of a row.
-set tap_overhang 0.8
+# resistor at the end of a row. The resistor chains are packed closer than the
+# devices, to keep the gate nodes short.
+set tap_overhang 1.0
+set resistor_gap 0.7
 
 # The pair, the returns, the tail and the steering pair are split in halves for
 # common-centroid rows. Each resistor chain keeps the schematic's total length.
@@ -817,7 +834,7 @@ set bias_size     {w 3.75 l 0.5  nf 1}
 set m1r_size      {w 0.42 l 0.15 nf 1}
 
 set rba_segments 3
-set rma_segments 7
+set rma_segments 11
 set rf_segments  2
 set rba_length [expr {28.0 / $rba_segments}]
 set rma_length [expr {100.0 / $rma_segments}]
@@ -866,8 +883,8 @@ foreach name {RBA RMA} partner {RBB RMB} {
 # channel under the pair, so that neither needs a spine.
 channel top {VDD - PCAS}
 channel tank {TANKN - TANKP}
-channel gates {VSS - GA - GB - TAIL {RBA_2 RBB_2} {RMA_1 RMB_1} {RMA_3 RMB_3} {RMA_5 RMB_5} RF_1}
-channel detect {VDD VSS VBR {RBA_1 RBB_1} {RMA_2 RMB_2} {RMA_4 RMB_4} {RMA_6 RMB_6} VDET VREF VDF VBN NC PCAS}
+channel gates {VSS - GA - GB - TAIL}
+channel detect {VDD VSS VBR VDET VREF VBN VDF NC PCAS}
 channel bias {INEG VSS VBN VDF VREF NF PIB OA OB - NC IFIX PBIAS VDD}
 channel steer {ES AS VSS}
 
@@ -906,9 +923,9 @@ row detector p {
     {mos DDR neggm_follower 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{mos MTA neggm_tail 0 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
-    [chain RMA neggm_rma $rma_segments VBR GA d] \
-    [chain RBA neggm_rba $rba_segments GA VBN]] \
-    [chain RF neggm_rf $rf_segments VDET VDF d]
+    [chain RMA neggm_rma $rma_segments VBR GA d 1] \
+    [chain RBA neggm_rba $rba_segments GA VBN u 1]] \
+    [chain RF neggm_rf $rf_segments VDET VDF d 1]
 
 # current mirrors, the preamplifier's loads and the filter and bias MIMs
 row mirrors p {
