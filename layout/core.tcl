@@ -45,6 +45,8 @@ set strap_width 0.26
 set device_gap 1.2
 set margin 1.0
 set tap_overhang 0.5  ;# tap strips beyond the outer items of their row
+set link_gap 0.45     ;# gate link from the outer stripe
+set strap_join 0.0
 set resistor_gap 1.2  ;# between neighbouring resistors
 
 # Device cells are saved beside the build so that their contacts can be read back.
@@ -150,11 +152,21 @@ proc track_y {channel net} {
     return [expr {$::channel_top($channel) - $::margin - ($index + 0.5) * $::pitch}]
 }
 
+# A strap that lands within strap_join of another of its net joins that one on
+# metal2, because two via2 cuts so close would break their spacing rule.
 proc strap {net x y channel} {
     set x [on_grid $x]; set y [on_grid $y]
     set target [on_grid [track_y $channel $net]]
     via1 $x $y
     rect metal2 [expr {$x - $::strap_width / 2}] $y [expr {$x + $::strap_width / 2}] $target
+    if {[info exists ::pins($channel,$net)]} {
+        foreach other $::pins($channel,$net) {
+            if {$other != $x && abs($other - $x) < $::strap_join} {
+                rect metal2 $other [expr {$target - 0.19}] $x [expr {$target + 0.19}]
+                return
+            }
+        }
+    }
     via2 $x $target
     lappend ::pins($channel,$net) $x
 }
@@ -240,7 +252,7 @@ proc mos {instance cell x y mirrored stripes gate} {
 
     # gate
     # Pads above and below are joined by a metal1 link beside the outer stripe.
-    set link [expr {[lindex $stripe_x end] + 0.45}]
+    set link [expr {[lindex $stripe_x end] + $::link_gap}]
     set ends {}
     foreach pads [list $top_pads $bottom_pads] {
         if {![llength $pads]} continue
@@ -471,6 +483,18 @@ proc stack {order} {
     }
 }
 
+# A row can set its transistors against its top or bottom edge, which shortens
+# the straps to the channel on that side.
+proc align {name edge} { set ::row_align($name) $edge }
+
+proc aligned {name cell y} {
+    if {![info exists ::row_align($name)]} { return $y }
+    lassign [size_of $cell] x1 y1 x2 y2
+    set half [expr {$::row_height($name) / 2}]
+    if {$::row_align($name) eq "top"} { return [on_grid [expr {$y + $half - $y2}]] }
+    return [on_grid [expr {$y - $half - $y1}]]
+}
+
 proc draw_row {name} {
     set ::current_row $name
     set y $::row_y($name)
@@ -479,7 +503,7 @@ proc draw_row {name} {
         lassign $item kind instance cell mirrored
         set terminals [lrange $item 4 end]
         switch $kind {
-            mos { mos $instance $cell $x $y $mirrored {*}$terminals }
+            mos { mos $instance $cell $x [aligned $name $cell $y] $mirrored {*}$terminals }
             res { resistor $instance $cell $x $y $mirrored {*}$terminals }
             mim { mim $instance $cell $x $y $mirrored {*}$terminals }
             riser { riser $x $y {*}$terminals }
@@ -628,7 +652,7 @@ proc begin_cell {name {symmetric 1}} {
     set ::risen {}
     set ::joined {}
     foreach table {channel_nets channel_top channel_bottom pins row_tap row_items row_span
-                   row_height row_y row_bottom rail_top heads} {
+                   row_height row_y row_bottom rail_top heads row_align} {
         array unset ::$table
     }
     set ::top $name
@@ -811,9 +835,12 @@ begin_cell neggm 0
 
 # The tap strips reach further out, so that their straps clear the head of a
 # resistor at the end of a row. The resistor chains are packed closer than the
-# devices, to keep the gate nodes short.
+# devices, to keep the gate nodes short. The gate links stand further off the
+# outer stripe, which takes some of the pair's gate-to-tail coupling away.
 set tap_overhang 1.0
 set resistor_gap 0.7
+set link_gap 0.75
+set strap_join 0.6
 
 # The pair, the returns, the tail and the steering pair are split in halves for
 # common-centroid rows. Each resistor chain keeps the schematic's total length.
@@ -835,14 +862,11 @@ set m1r_size      {w 0.42 l 0.15 nf 1}
 
 set rba_segments 3
 set rma_segments 11
-set rf_segments  2
 set rba_length [expr {28.0 / $rba_segments}]
 set rma_length [expr {100.0 / $rma_segments}]
-set rf_length  [expr {20.0 / $rf_segments}]
 
 set cap_cc 7.0
 set cap_vb 4.0
-set cap_f  2.0
 
 device neggm_pair nfet_01v8_lvt $pair_size
 device neggm_pair_dummy nfet_01v8_lvt [dict replace $pair_size nf 1]
@@ -867,10 +891,8 @@ device neggm_bias pfet_01v8 $bias_size
 device neggm_m1r nfet_01v8_lvt $m1r_size
 device neggm_rba res_high_po_0p35 [list l $rba_length]
 device neggm_rma res_high_po_0p35 [list l $rma_length]
-device neggm_rf res_high_po_0p35 [list l $rf_length]
 device neggm_cap_cc cap_mim_m3_1 [list w $cap_cc l $cap_cc]
 device neggm_cap_vb cap_mim_m3_1 [list w $cap_vb l $cap_vb]
-device neggm_cap_f cap_mim_m3_1 [list w $cap_f l $cap_f]
 load $build
 
 set side_nets {TANKP TANKN GA GB}
@@ -880,12 +902,13 @@ foreach name {RBA RMA} partner {RBB RMB} {
 
 # channels, top to bottom, each listing its tracks from the top
 # The tank channel holds the tank tracks alone, and the gate nodes stay in the
-# channel under the pair, so that neither needs a spine.
+# channel under the pair, so that neither needs a spine. TAIL runs above the gate
+# tracks, so that the pair's tail straps stop short of them.
 channel top {VDD - PCAS}
 channel tank {TANKN - TANKP}
-channel gates {VSS - GA - GB - TAIL}
-channel detect {VDD VSS VBR VDET VREF VBN VDF NC PCAS}
-channel bias {INEG VSS VBN VDF VREF NF PIB OA OB - NC IFIX PBIAS VDD}
+channel gates {VSS TAIL - GA - GB}
+channel detect {VDD VSS VBR VDET VREF VBN NC PCAS}
+channel bias {INEG VSS VBN VDET VREF NF PIB OA OB - NC IFIX PBIAS VDD}
 channel steer {ES AS VSS}
 
 # returns, ABBA with dummies, beside their reference
@@ -912,9 +935,14 @@ row pair p {
     {mim CCA neggm_cap_cc 0 TANKN GA d}
 }
 
-# detector followers about their replica, then the tail halves, the gate bias
-# resistors and the detector filter
-# RMA starts from its VBR end, so that the replica's gate node stays near the centre.
+# pair and followers against the gate channel
+align pair bottom
+
+# detector followers about their replica, then the tail halves and the gate bias
+# resistors
+# RBA runs out from VBN and RMA on out to VBR, so that their two GA heads sit side
+# by side near the centre. The tail half is mirrored to keep its straps off the
+# CCA plate strap.
 row detector p {
     {mos DDL neggm_follower 0 {{VSS d} {VSS d}} {VSS d}}
     {mos MDP neggm_follower 0 {{VDD d} {VDET d}} {GA u}}
@@ -922,12 +950,13 @@ row detector p {
     {mos MDN neggm_follower 1 {{VDD d} {VDET d}} {GB u}}
     {mos DDR neggm_follower 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
-    {{mos MTA neggm_tail 0 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
-    [chain RMA neggm_rma $rma_segments VBR GA d 1] \
-    [chain RBA neggm_rba $rba_segments GA VBN u 1]] \
-    [chain RF neggm_rf $rf_segments VDET VDF d 1]
+    {{mos MTA neggm_tail 1 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
+    [chain RBA neggm_rba $rba_segments VBN GA d 1] \
+    [chain RMA neggm_rma $rma_segments GA VBR u 1]]
 
-# current mirrors, the preamplifier's loads and the filter and bias MIMs
+align detector top
+
+# current mirrors, the preamplifier's loads and the VBN MIM
 row mirrors p {
     {mim CVB neggm_cap_vb 0 VBN VSS d}
     {mos M1R neggm_m1r 0 {{VBN u} {VSS d}} {VBN u}}
@@ -938,16 +967,14 @@ row mirrors p {
     {mos MNP neggm_nmirror 0 {{PCAS u} {VSS d}} {NC u}}
     {riser RNC {} 0 NC}
     {mos MDS neggm_sink 0 {{VDET u} {VSS d}} {NF d}}
+    {riser RVDET {} 0 VDET}
     {mos MNF neggm_nmirror 0 {{NF d} {VSS d}} {NF d}}
     {mos MRS neggm_sink 0 {{VREF u} {VSS d}} {NF d}}
+    {riser RVREF {} 0 VREF}
     {mos MLA neggm_load 0 {{OA d} {VSS d}} {OA d}}
     {mos MXA neggm_cross 0 {{OA d} {VSS d}} {OB d}}
     {mos MXB neggm_cross 1 {{OB d} {VSS d}} {OA d}}
     {mos MLB neggm_load 1 {{OB d} {VSS d}} {OB d}}
-    {mim CF neggm_cap_f 0 VDF VSS d}
-    {riser RVDF {} 0 VDF}
-    {mim CR neggm_cap_f 0 VREF VSS d}
-    {riser RVREF {} 0 VREF}
 }
 
 # steering pair, ABBA with dummies, between the preamplifier and the IFIX mirror
@@ -965,7 +992,7 @@ row steering n {
     {mos MES neggm_source 0 {{VDD u} {ES d} {VDD u} {ES d}} {IFIX u}}
 } {
     {mos MAS neggm_psmall 0 {{VDD u} {AS d}} {IFIX u}}
-    {mos MA1 neggm_amp 0 {{AS d} {OA u}} {VDF u}}
+    {mos MA1 neggm_amp 0 {{AS d} {OA u}} {VDET u}}
     {mos MA2 neggm_amp 1 {{AS d} {OB u}} {VREF u}}
     {mos MPF neggm_pmirror 0 {{VDD u} {IFIX u}} {IFIX u}}
     {mos MXN neggm_pmirror 0 {{VDD u} {NF u}} {IFIX u}}

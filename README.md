@@ -27,7 +27,7 @@ Each side of the resonator is a grounded gyrator. A PMOS source feeds the tank n
 
 The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Their bias VBN comes from a copy of M1 at six times its density, so it sits 0.11 to 0.25 V above the tank's DC level and the pair keeps its headroom at every code. A proportional amplitude loop sets the tail. Two followers on the pair's gates are compared with a replica on the gates' common mode, a preamplifier with a gain of about 2.5 drives a steering pair, and the share that the steering pair sends into the tail's diode sets both the tail and the PMOS returns, which are copies of the same diode current, so the gyrators' DC currents do not move. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from biasgen's reference that does not grow with CODE. faststart pulls TANKN down a little and precharges VCG and PCAS for about 6 ns after EN rises, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
 
-The resonator is drawn by `layout/core.tcl` (DRC and LVS clean, capacitance-only extraction), and every row simulates its extracted netlist. neggm is not drawn yet.
+The resonator and neggm are drawn by `layout/core.tcl` (DRC and LVS clean, capacitance-only extraction), and every row simulates their extracted netlists.
 
 ![Resonator layout](doc/layout_resonator.png)
 

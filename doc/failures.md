@@ -127,3 +127,8 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
   - A standing quarter unit (2.5 uA) into DNP as well, taken back out by an equal copy into SUM. Worst 16.1 ns at ss_cold and 9 to 14 ns at tt and ff_hot, but the DC bench (`biasgen_mismatch --samples 0`) moved IGYR at code 0 by +1.8% at tt and +4.9% at ff_hot. About half came from the shorter cascodes, whose lower output resistance lets the SUM side and the 0.45 to 0.95 V loads differ. The other half came from the cancelling copy, whose cascode has almost no drain-source voltage at ff_hot, where SUM sits 0.43 V below VDD. What kept ss_cold at 16 ns was the tune reference XN2, which rises only with the PMOS bias line and turns MNR on before the offset mirror (BT) follows.
   - Larger precharge caps on SUM, VCP, PB and VCPB changed nothing, and a precharge cap on XN2 gained only 0.6 ns.
 - Fix: open. A cancelling copy into DT, the source of MKD, would leave the copies into DNP and DT both with headroom. The cascode lines need a lower drive impedance than RS and RB, or precharges that track VDD minus a gate drop rather than a fraction of VDD. XN2 needs to arrive with the PMOS bias.
+
+## Drawn neggm slowed the wake at code 0
+- Seen: in one-case runs of the wake deck (tt, extracted resonator) with neggm simulated from its first drawing (no filter, 20.5 fF on each of GA and GB, of which 5 fF is the coupling cap's own fringe to its tank node), the high band at code 0 and VTUNE = 0.3 V settled in 49.5 ns against 19.9 ns with neggm's schematic.
+- Cause: at code 0 the amplitude loop cuts the tail after the kick's first burst and the swing falls to a few mV, so the settling time is mostly the regrowth, which is slow where the excess gain is small. Every load on the pair's gates, the tank and the loop's nodes slows it. Adding 5 fF to each gate of the schematic neggm costs 4.3 ns there. The layout's own devices (split fingers, shared drains) with no wiring capacitance at all give 22.4 ns.
+- Fix: partly. The pair sits against the gate channel, the followers against it from below, the gate-bias chains put their GA heads side by side next to the centre, and TAIL runs above the gate tracks. That brings the gate nodes to 17.8 and 17.3 fF. In `signoff sim signoff/iglint.toml wake --corner tt` the ten cases now take 17.6 to 45.7 ns, against 16.2 to 24.5 ns with the schematic neggm, and code 0 is still the slow point in both bands. The start-up after the kick has to be made less sensitive in the loop itself, which is still open. The core bench settles in 13.9 to 27.5 ns at the five corners (`signoff run signoff/iglint_core.toml`).
