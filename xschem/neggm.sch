@@ -42,7 +42,7 @@ C {lab_pin.sym} 1520 -300 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 1520 -270 0 1 {name=l24 lab=VDD}
 T {STEERING} 0 -120 0 0 0.4 0.4 {}
 T {I_C is the part of the steering current that ME1 sends into NC. The start tail is 6 I_C with ME1 fully on.} 0 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 30 0 0 {name=MES W=12 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 30 0 0 {name=MES W=12 L=0.5 nf=3}
 C {lab_pin.sym} 20 60 0 1 {name=l25 lab=ES}
 C {lab_pin.sym} -20 30 0 0 {name=l26 lab=IFIX}
 C {lab_pin.sym} 20 0 0 1 {name=l27 lab=VDD}
@@ -54,13 +54,13 @@ C {lab_pin.sym} 280 30 0 0 {name=l30 lab=PIB}
 C {lab_pin.sym} 320 0 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 320 30 0 1 {name=l32 lab=VDD}
 T {half of INEG, so the start tail still tracks IGYR} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 30 0 0 {name=ME1 W=32 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 30 0 0 {name=ME1 W=32 L=0.5 nf=8}
 C {lab_pin.sym} 620 60 0 1 {name=l33 lab=NC}
 C {lab_pin.sym} 580 30 0 0 {name=l34 lab=OB}
 C {lab_pin.sym} 620 0 0 1 {name=l35 lab=ES}
 C {lab_pin.sym} 620 30 0 1 {name=l36 lab=VDD}
 T {wide for weak inversion, so 0.2 V at the gates steers all of it} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 30 0 0 {name=ME2 W=32 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 30 0 0 {name=ME2 W=32 L=0.5 nf=8}
 C {lab_pin.sym} 920 60 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 880 30 0 0 {name=l38 lab=OA}
 C {lab_pin.sym} 920 0 0 1 {name=l39 lab=ES}
@@ -73,7 +73,7 @@ C {lab_pin.sym} -20 330 0 0 {name=l42 lab=NC}
 C {lab_pin.sym} 20 360 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 330 0 1 {name=l44 lab=VSS}
 T {unit diode} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 330 0 0 {name=MT W=24 L=0.5 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 330 0 0 {name=MT W=24 L=0.5 nf=6}
 C {lab_pin.sym} 320 300 0 1 {name=l45 lab=TAIL}
 C {lab_pin.sym} 280 330 0 0 {name=l46 lab=NC}
 C {lab_pin.sym} 320 360 0 1 {name=l47 lab=VSS}
@@ -91,25 +91,25 @@ C {lab_pin.sym} 880 330 0 0 {name=l54 lab=PCAS}
 C {lab_pin.sym} 920 300 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 920 330 0 1 {name=l56 lab=VDD}
 T {return diode} 940 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MRP W=12 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MRP W=12 L=0.5 nf=4}
 C {lab_pin.sym} 1220 360 0 1 {name=l57 lab=TANKP}
 C {lab_pin.sym} 1180 330 0 0 {name=l58 lab=PCAS}
 C {lab_pin.sym} 1220 300 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1220 330 0 1 {name=l60 lab=VDD}
 T {3 units a side, half the tail} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 330 0 0 {name=MRN W=12 L=0.5 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 330 0 0 {name=MRN W=12 L=0.5 nf=4}
 C {lab_pin.sym} 1520 360 0 1 {name=l61 lab=TANKN}
 C {lab_pin.sym} 1480 330 0 0 {name=l62 lab=PCAS}
 C {lab_pin.sym} 1520 300 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1520 330 0 1 {name=l64 lab=VDD}
 T {CROSS-COUPLED PAIR} 0 480 0 0 0.4 0.4 {}
 T {Gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch.} 0 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 630 0 0 {name=MPA W=8 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 630 0 0 {name=MPA W=8 L=0.15 nf=4}
 C {lab_pin.sym} 20 600 0 1 {name=l65 lab=TANKP}
 C {lab_pin.sym} -20 630 0 0 {name=l66 lab=GA}
 C {lab_pin.sym} 20 660 0 1 {name=l67 lab=TAIL}
 C {lab_pin.sym} 20 630 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 630 0 0 {name=MPB W=8 L=0.15 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 630 0 0 {name=MPB W=8 L=0.15 nf=4}
 C {lab_pin.sym} 320 600 0 1 {name=l69 lab=TANKN}
 C {lab_pin.sym} 280 630 0 0 {name=l70 lab=GB}
 C {lab_pin.sym} 320 660 0 1 {name=l71 lab=TAIL}
