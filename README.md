@@ -76,7 +76,7 @@ make wake        # installs the Python packages, builds the netlists, wakes the 
 .ci/run          # the whole check: netlists, tests (make check), then signoff run
 ```
 
-`make check` is what `.ci/run` calls. It runs the measurement tests, then `signoff run signoff/iglint.toml`, prints `signoff/pending` and the run time, and ends on the sign-off verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. `make gyrator_ac`, `make tuning` and `make sleep` run one bench at tt. Longer runs are make targets whose results are recorded by hand: `make stability` (gyrator Q and the amplitude step), `make crossings`, `make biasgen_block` (the bias generator into its own loads at every corner and crossing), `make biasgen_mismatch` and `make mismatch_50` (50 fixed seeds at tt and at the coverage edges).
+`make check` is what `.ci/run` calls. It runs the measurement tests, then `signoff run signoff/iglint.toml`, prints `signoff/pending` and the run time, and ends on the sign-off verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. `make gyrator_ac`, `make tuning` and `make sleep` run one bench at tt. Longer runs are make targets whose results are recorded by hand: `make stability` (gyrator Q and the amplitude step), `make crossings` (doc/crossings.md), `make biasgen_block` (the bias generator into its own loads at every corner and crossing), `make biasgen_mismatch` and `make mismatch_50` (50 fixed seeds at tt and at the coverage edges).
 
 | Path | Contents |
 |---|---|
