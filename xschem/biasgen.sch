@@ -158,15 +158,15 @@ C {lab_pin.sym} 180 300 0 0 {name=l110 lab=IREF}
 C {lab_pin.sym} 220 330 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 220 300 0 1 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MKN W=4 L=0.15 nf=1}
-C {lab_pin.sym} 420 270 0 1 {name=l113 lab=VCP}
+C {lab_pin.sym} 420 270 0 1 {name=l113 lab=VCPR}
 C {lab_pin.sym} 380 300 0 0 {name=l114 lab=VCN}
 C {lab_pin.sym} 420 330 0 1 {name=l115 lab=UN}
 C {lab_pin.sym} 420 300 0 1 {name=l116 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=RS W=0.35 L=20}
 C {lab_pin.sym} 600 270 0 1 {name=l117 lab=SUM}
-C {lab_pin.sym} 600 330 0 1 {name=l118 lab=VCP}
+C {lab_pin.sym} 600 330 0 1 {name=l118 lab=VCPR}
 C {lab_pin.sym} 580 300 0 0 {name=l119 lab=VSS}
-T {sets the PMOS cascode gate below SUM} 620 310 0 0 0.2 0.2 {}
+T {cascode reference below SUM} 620 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MB0 W=4 L=0.35 nf=1}
 C {lab_pin.sym} 20 420 0 1 {name=l120 lab=U0}
 C {lab_pin.sym} -20 450 0 0 {name=l121 lab=IREF}
@@ -361,13 +361,13 @@ C {lab_pin.sym} 180 1450 0 0 {name=l265 lab=IREF}
 C {lab_pin.sym} 220 1480 0 1 {name=l266 lab=VSS}
 C {lab_pin.sym} 220 1450 0 1 {name=l267 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1450 0 0 {name=MKP W=4 L=0.15 nf=1}
-C {lab_pin.sym} 420 1420 0 1 {name=l268 lab=VCPB}
+C {lab_pin.sym} 420 1420 0 1 {name=l268 lab=VCPBR}
 C {lab_pin.sym} 380 1450 0 0 {name=l269 lab=VCN}
 C {lab_pin.sym} 420 1480 0 1 {name=l270 lab=UP}
 C {lab_pin.sym} 420 1450 0 1 {name=l271 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 600 1450 0 0 {name=RB W=0.35 L=18}
 C {lab_pin.sym} 600 1420 0 1 {name=l272 lab=PB}
-C {lab_pin.sym} 600 1480 0 1 {name=l273 lab=VCPB}
+C {lab_pin.sym} 600 1480 0 1 {name=l273 lab=VCPBR}
 C {lab_pin.sym} 580 1450 0 0 {name=l274 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1450 0 0 {name=MPB0 W=4 L=0.5 nf=1}
 C {lab_pin.sym} 820 1420 0 1 {name=l275 lab=VDD}
@@ -641,3 +641,129 @@ C {lab_pin.sym} 380 2750 0 0 {name=l959 lab=VCN}
 C {lab_pin.sym} 420 2780 0 1 {name=l960 lab=FXS}
 C {lab_pin.sym} 420 2750 0 1 {name=l961 lab=VSS}
 T {IFIX, 20 uA sink for neggm's amplitude loop, fixed so its start current does not grow with CODE} 440 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2480 0 0 {name=MTQ W=2 L=1 nf=1}
+C {lab_pin.sym} 20 2450 0 1 {name=l1000 lab=VDD}
+C {lab_pin.sym} -20 2480 0 0 {name=l1001 lab=PB}
+C {lab_pin.sym} 20 2510 0 1 {name=l1002 lab=DNP}
+C {lab_pin.sym} 20 2480 0 1 {name=l1003 lab=VDD}
+T {standing quarter unit, keeps DNP awake} 40 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2480 0 0 {name=MTQC W=2 L=1 nf=1}
+C {lab_pin.sym} 420 2450 0 1 {name=l1004 lab=VDD}
+C {lab_pin.sym} 380 2480 0 0 {name=l1005 lab=PB}
+C {lab_pin.sym} 420 2510 0 1 {name=l1006 lab=DT}
+C {lab_pin.sym} 420 2480 0 1 {name=l1007 lab=VDD}
+T {same copy into DT, so SUM does not see it} 440 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2480 0 0 {name=MTDL W=0.42 L=1 nf=1}
+C {lab_pin.sym} 820 2450 0 1 {name=l1008 lab=BT}
+C {lab_pin.sym} 780 2480 0 0 {name=l1009 lab=PW}
+C {lab_pin.sym} 820 2510 0 1 {name=l1010 lab=VSS}
+C {lab_pin.sym} 820 2480 0 1 {name=l1011 lab=VSS}
+T {pulls BT into conduction during PW} 840 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2480 0 0 {name=MXS W=0.42 L=2 nf=1}
+C {lab_pin.sym} 1220 2450 0 1 {name=l1012 lab=VDD}
+C {lab_pin.sym} 1180 2480 0 0 {name=l1013 lab=PWB}
+C {lab_pin.sym} 1220 2510 0 1 {name=l1014 lab=XN2}
+C {lab_pin.sym} 1220 2480 0 1 {name=l1015 lab=VDD}
+T {lifts XN2 during PW} 1240 2490 0 0 0.2 0.2 {}
+T {CASCODE LINE DRIVERS} 0 2900 0 0 0.4 0.4 {}
+T {VCP and VCPB follow the RS and RB references through unity-gain amplifiers, so the cascode gates no longer load the N0 and PB currents.} 0 2930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3050 0 0 {name=MOPT W=16 L=0.5 nf=4}
+C {lab_pin.sym} 20 3020 0 1 {name=l1016 lab=VDD}
+C {lab_pin.sym} -20 3050 0 0 {name=l1017 lab=PB}
+C {lab_pin.sym} 20 3080 0 1 {name=l1018 lab=OTP}
+C {lab_pin.sym} 20 3050 0 1 {name=l1019 lab=VDD}
+T {tail, four PB units} 40 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3050 0 0 {name=MOPA W=4 L=0.5 nf=1}
+C {lab_pin.sym} 420 3020 0 1 {name=l1020 lab=OTP}
+C {lab_pin.sym} 380 3050 0 0 {name=l1021 lab=VCPR}
+C {lab_pin.sym} 420 3080 0 1 {name=l1022 lab=ODP}
+C {lab_pin.sym} 420 3050 0 1 {name=l1023 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3050 0 0 {name=MOPB W=4 L=0.5 nf=1}
+C {lab_pin.sym} 620 3020 0 1 {name=l1024 lab=OTP}
+C {lab_pin.sym} 580 3050 0 0 {name=l1025 lab=VCP}
+C {lab_pin.sym} 620 3080 0 1 {name=l1026 lab=VCP}
+C {lab_pin.sym} 620 3050 0 1 {name=l1027 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3050 0 0 {name=MOPL W=2 L=1 nf=1}
+C {lab_pin.sym} 820 3020 0 1 {name=l1028 lab=ODP}
+C {lab_pin.sym} 780 3050 0 0 {name=l1029 lab=ODP}
+C {lab_pin.sym} 820 3080 0 1 {name=l1030 lab=VSS}
+C {lab_pin.sym} 820 3050 0 1 {name=l1031 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3050 0 0 {name=MOPM W=2 L=1 nf=1}
+C {lab_pin.sym} 1020 3020 0 1 {name=l1032 lab=VCP}
+C {lab_pin.sym} 980 3050 0 0 {name=l1033 lab=ODP}
+C {lab_pin.sym} 1020 3080 0 1 {name=l1034 lab=VSS}
+C {lab_pin.sym} 1020 3050 0 1 {name=l1035 lab=VSS}
+T {L=1 keeps the offset near 20 mV} 1040 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3050 0 0 {name=MOPH W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1420 3020 0 1 {name=l1036 lab=VDD}
+C {lab_pin.sym} 1380 3050 0 0 {name=l1037 lab=EN2}
+C {lab_pin.sym} 1420 3080 0 1 {name=l1038 lab=OTP}
+C {lab_pin.sym} 1420 3050 0 1 {name=l1039 lab=VDD}
+T {sleep clamp} 1440 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MOBT W=16 L=0.5 nf=4}
+C {lab_pin.sym} 20 3170 0 1 {name=l1040 lab=VDD}
+C {lab_pin.sym} -20 3200 0 0 {name=l1041 lab=PB}
+C {lab_pin.sym} 20 3230 0 1 {name=l1042 lab=OTB}
+C {lab_pin.sym} 20 3200 0 1 {name=l1043 lab=VDD}
+T {tail, four PB units} 40 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3200 0 0 {name=MOBA W=4 L=0.5 nf=1}
+C {lab_pin.sym} 420 3170 0 1 {name=l1044 lab=OTB}
+C {lab_pin.sym} 380 3200 0 0 {name=l1045 lab=VCPBR}
+C {lab_pin.sym} 420 3230 0 1 {name=l1046 lab=ODB}
+C {lab_pin.sym} 420 3200 0 1 {name=l1047 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 3200 0 0 {name=MOBB W=4 L=0.5 nf=1}
+C {lab_pin.sym} 620 3170 0 1 {name=l1048 lab=OTB}
+C {lab_pin.sym} 580 3200 0 0 {name=l1049 lab=VCPB}
+C {lab_pin.sym} 620 3230 0 1 {name=l1050 lab=VCPB}
+C {lab_pin.sym} 620 3200 0 1 {name=l1051 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3200 0 0 {name=MOBL W=2 L=1 nf=1}
+C {lab_pin.sym} 820 3170 0 1 {name=l1052 lab=ODB}
+C {lab_pin.sym} 780 3200 0 0 {name=l1053 lab=ODB}
+C {lab_pin.sym} 820 3230 0 1 {name=l1054 lab=VSS}
+C {lab_pin.sym} 820 3200 0 1 {name=l1055 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3200 0 0 {name=MOBM W=2 L=1 nf=1}
+C {lab_pin.sym} 1020 3170 0 1 {name=l1056 lab=VCPB}
+C {lab_pin.sym} 980 3200 0 0 {name=l1057 lab=ODB}
+C {lab_pin.sym} 1020 3230 0 1 {name=l1058 lab=VSS}
+C {lab_pin.sym} 1020 3200 0 1 {name=l1059 lab=VSS}
+T {L=1 keeps the offset near 20 mV} 1040 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 3200 0 0 {name=MOBH W=0.42 L=0.15 nf=1}
+C {lab_pin.sym} 1420 3170 0 1 {name=l1060 lab=VDD}
+C {lab_pin.sym} 1380 3200 0 0 {name=l1061 lab=EN2}
+C {lab_pin.sym} 1420 3230 0 1 {name=l1062 lab=OTB}
+C {lab_pin.sym} 1420 3200 0 1 {name=l1063 lab=VDD}
+T {sleep clamp} 1440 3210 0 0 0.2 0.2 {}
+T {LINE PRECHARGE} 0 3400 0 0 0.4 0.4 {}
+T {During PW both cascode lines are pulled to LK, one PMOS and one NMOS gate drop below VDD, which tracks their running level across corners.} 0 3430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3550 0 0 {name=MLSP W=2 L=0.15 nf=1}
+C {lab_pin.sym} 20 3520 0 1 {name=l1064 lab=VCP}
+C {lab_pin.sym} -20 3550 0 0 {name=l1065 lab=PW}
+C {lab_pin.sym} 20 3580 0 1 {name=l1066 lab=LK}
+C {lab_pin.sym} 20 3550 0 1 {name=l1067 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3550 0 0 {name=MLSB W=2 L=0.15 nf=1}
+C {lab_pin.sym} 220 3520 0 1 {name=l1068 lab=VCPB}
+C {lab_pin.sym} 180 3550 0 0 {name=l1069 lab=PW}
+C {lab_pin.sym} 220 3580 0 1 {name=l1070 lab=LK}
+C {lab_pin.sym} 220 3550 0 1 {name=l1071 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3550 0 0 {name=MLDP W=8 L=0.5 nf=1}
+C {lab_pin.sym} 420 3520 0 1 {name=l1072 lab=VDD}
+C {lab_pin.sym} 380 3550 0 0 {name=l1073 lab=LA}
+C {lab_pin.sym} 420 3580 0 1 {name=l1074 lab=LA}
+C {lab_pin.sym} 420 3550 0 1 {name=l1075 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 3550 0 0 {name=MLDN W=8 L=0.5 nf=1}
+C {lab_pin.sym} 620 3520 0 1 {name=l1076 lab=LA}
+C {lab_pin.sym} 580 3550 0 0 {name=l1077 lab=LA}
+C {lab_pin.sym} 620 3580 0 1 {name=l1078 lab=LK}
+C {lab_pin.sym} 620 3550 0 1 {name=l1079 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3550 0 0 {name=MLK W=1 L=0.15 nf=1}
+C {lab_pin.sym} 820 3520 0 1 {name=l1080 lab=LK}
+C {lab_pin.sym} 780 3550 0 0 {name=l1081 lab=PW}
+C {lab_pin.sym} 820 3580 0 1 {name=l1082 lab=VSS}
+C {lab_pin.sym} 820 3550 0 1 {name=l1083 lab=VSS}
+T {sink, moves both lines within PW} 840 3560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 3550 0 0 {name=MBD W=0.42 L=1.3 nf=1}
+C {lab_pin.sym} 1420 3520 0 1 {name=l1084 lab=PB}
+C {lab_pin.sym} 1380 3550 0 0 {name=l1085 lab=PW}
+C {lab_pin.sym} 1420 3580 0 1 {name=l1086 lab=VSS}
+C {lab_pin.sym} 1420 3550 0 1 {name=l1087 lab=VSS}
+T {PB boost during PW, long so PB lands near its level} 1440 3560 0 0 0.2 0.2 {}

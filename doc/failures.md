@@ -126,4 +126,13 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
   - A PMOS switch lifting DNP to VDD during PW as well. 29.7 ns, because the diode still ran on 0.5 uA.
   - A standing quarter unit (2.5 uA) into DNP as well, taken back out by an equal copy into SUM. Worst 16.1 ns at ss_cold and 9 to 14 ns at tt and ff_hot, but the DC bench (`biasgen_mismatch --samples 0`) moved IGYR at code 0 by +1.8% at tt and +4.9% at ff_hot. About half came from the shorter cascodes, whose lower output resistance lets the SUM side and the 0.45 to 0.95 V loads differ. The other half came from the cancelling copy, whose cascode has almost no drain-source voltage at ff_hot, where SUM sits 0.43 V below VDD. What kept ss_cold at 16 ns was the tune reference XN2, which rises only with the PMOS bias line and turns MNR on before the offset mirror (BT) follows.
   - Larger precharge caps on SUM, VCP, PB and VCPB changed nothing, and a precharge cap on XN2 gained only 0.6 ns.
-- Fix: open. A cancelling copy into DT, the source of MKD, would leave the copies into DNP and DT both with headroom. The cascode lines need a lower drive impedance than RS and RB, or precharges that track VDD minus a gate drop rather than a fraction of VDD. XN2 needs to arrive with the PMOS bias.
+- Second round of tries, none kept (single-case runs of the same bench and of the DC bench with an edited netlist, schematic biasgen):
+  - Self-cascoded mirrors, with every cascode gate on SUM or PB and standard-threshold mirror devices, removed both lines but moved IGYR by -1.4 to -4.3% and IREP by up to -3.8% in the DC bench.
+  - Cascodes at half and quarter width with L=1 cut the line capacitance but moved IGYR at code 0 by +2.6% and +7.3% at ff_hot. MMSC and MPB0 sit at the edge of saturation there (the SUM side cascode has 0.16 V against a saturation voltage of 0.19 V), so the static currents follow every change of the cascode operating point. The same holds for MKN, whose drain is VCP, so a different VCP level moves N0 (RS at L=16 or 24 moved IGYR by up to 0.6%).
+  - An NMOS source follower from SUM to VCP put the line 0.7 V below SUM at ss_cold, far under its running level, and IGYR took 41 ns.
+  - Unity-gain amplifiers on the lines with the lines held at VDD in sleep: the amplifier's tail node is pinned near VDD while its output is high, so the lines waited for PB and IGYR took 43 ns at ss_cold. With the lines held at VSS in sleep, the falling cascode sources coupled them to -0.3 V and ss_cold took 44 to 51 ns.
+  - During PW, a transmission gate from each line to its RS or RB reference, or a PMOS follower pulling the line toward the reference, moved the line too little, because the reference itself has only the 20 uA behind it.
+  - A strong PB pull-down during PW (L=0.3) overshot XN2 to 1.34 V and IREP to twice its value, so ss_cold stayed at 16 ns. A pull-down on SUM gained nothing once the lines moved.
+  - An eight-unit amplifier tail brought ff_hot to 13.6 ns but ss_cold to 16.1 ns, and a smaller CR left IREF lower after PW and cost about 3 ns at ss_cold and ff_hot.
+- Fix: RS and RB now set only the references VCPR and VCPBR, which also hold the drains of MKN and MKP at their old level. A unity-gain amplifier (PMOS pair on a four-unit PB tail) drives each cascode line from its reference, so the line capacitance no longer takes current from SUM or PB. During PW both lines are pulled to LK, a PMOS and an NMOS gate drop below VDD, PB is pulled down through a long switch (MBD), BT through MTDL, and XN2 is lifted through MXS, so the tune pair starts with its offset mirror already on. A standing quarter unit (MTQ) keeps DNP awake and an equal copy into DT (MTQC) takes it back out before SUM. The block bench (`signoff sim benches/blocks.toml biasgen`, schematic biasgen, extracted resonator) now settles within 9.5 ns at tt, 13.0 ns at ss_cold, 12.3 ns at ss_hot, 10.0 ns at ff_cold and 14.4 ns at ff_hot, the last set by IGYR at code 0 and IBUF. The DC bench (`biasgen_mismatch --samples 0`) moves IGYR by at most +0.19% at tt, +0.36% at ss_cold and +0.40% at ff_hot, most of it at code 0 from the mismatch of Vds between MTQ and MTQC.
+- Still open: ff_hot keeps only 0.6 ns of margin. LK tracks the lines' level within about 0.3 V only, and PW is shorter at ff_hot, so the lines finish on the amplifiers' 40 uA tails there.
