@@ -135,4 +135,4 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
   - A strong PB pull-down during PW (L=0.3) overshot XN2 to 1.34 V and IREP to twice its value, so ss_cold stayed at 16 ns. A pull-down on SUM gained nothing once the lines moved.
   - An eight-unit amplifier tail brought ff_hot to 13.6 ns but ss_cold to 16.1 ns, and a smaller CR left IREF lower after PW and cost about 3 ns at ss_cold and ff_hot.
 - Fix: RS and RB now set only the references VCPR and VCPBR, which also hold the drains of MKN and MKP at their old level. A unity-gain amplifier (PMOS pair on a four-unit PB tail) drives each cascode line from its reference, so the line capacitance no longer takes current from SUM or PB. During PW both lines are pulled to LK, a PMOS and an NMOS gate drop below VDD, PB is pulled down through a long switch (MBD), BT through MTDL, and XN2 is lifted through MXS, so the tune pair starts with its offset mirror already on. A standing quarter unit (MTQ) keeps DNP awake and an equal copy into DT (MTQC) takes it back out before SUM. The block bench (`signoff sim benches/blocks.toml biasgen`, schematic biasgen, extracted resonator) now settles within 9.5 ns at tt, 13.0 ns at ss_cold, 12.3 ns at ss_hot, 10.0 ns at ff_cold and 14.4 ns at ff_hot, the last set by IGYR at code 0 and IBUF. The DC bench (`biasgen_mismatch --samples 0`) moves IGYR by at most +0.19% at tt, +0.36% at ss_cold and +0.40% at ff_hot, most of it at code 0 from the mismatch of Vds between MTQ and MTQC.
-- Still open: ff_hot keeps only 0.6 ns of margin. LK tracks the lines' level within about 0.3 V only, and PW is shorter at ff_hot, so the lines finish on the amplifiers' 40 uA tails there.
+- Still open: ff_hot keeps only 0.6 ns of margin. LK tracks the lines' level within about 0.3 V only, and PW is shorter at ff_hot, so the lines finish on the amplifiers' 40 uA tails there. The crossings (same bench, band 1) take 17.8 ns at ss_cold_lowrc, 18.8 ns at ss_hot_lowrc, 23.8 ns at ff_cold_highrc and 21.3 ns at ff_hot_lowv_highrc, against 33.5, 33.4, 21.3 and 30.1 ns before. At the two fast crossings IGYR at code 0 is last, because the tune pair still starts late there. Sleep current at ff_hot rose from 0.52 to 0.76 uA (`signoff sim signoff/iglint.toml sleep --corner ff_hot --samples 0`), under the 1 uA limit but over the plan's 0.5 uA, mostly from the amplifiers' input and mirror devices, which see the whole supply in sleep. In the whole circuit (`wake --samples 0` at ss_cold, tt and ff_hot, schematic neggm, extracted resonator) bias_settle fell from 42.9 to 27.9 ns at ss_cold band 0, but startup at ss_cold band 1, code 0 and VTUNE = 0.3 V stays at 46.8 ns with 77% tank compression, so the amplitude loop, not IGYR, sets it now. The wake's bias figure is the replica voltage inside the resonator, which overshoots to 1.9 times its final value about 13 ns after EN and needs another 15 ns to settle, while IREP itself settles in 13 ns.
