@@ -126,7 +126,16 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
   - A PMOS switch lifting DNP to VDD during PW as well. 29.7 ns, because the diode still ran on 0.5 uA.
   - A standing quarter unit (2.5 uA) into DNP as well, taken back out by an equal copy into SUM. Worst 16.1 ns at ss_cold and 9 to 14 ns at tt and ff_hot, but the DC bench (`biasgen_mismatch --samples 0`) moved IGYR at code 0 by +1.8% at tt and +4.9% at ff_hot. About half came from the shorter cascodes, whose lower output resistance lets the SUM side and the 0.45 to 0.95 V loads differ. The other half came from the cancelling copy, whose cascode has almost no drain-source voltage at ff_hot, where SUM sits 0.43 V below VDD. What kept ss_cold at 16 ns was the tune reference XN2, which rises only with the PMOS bias line and turns MNR on before the offset mirror (BT) follows.
   - Larger precharge caps on SUM, VCP, PB and VCPB changed nothing, and a precharge cap on XN2 gained only 0.6 ns.
-- Fix: open. A cancelling copy into DT, the source of MKD, would leave the copies into DNP and DT both with headroom. The cascode lines need a lower drive impedance than RS and RB, or precharges that track VDD minus a gate drop rather than a fraction of VDD. XN2 needs to arrive with the PMOS bias.
+- Second round of tries, none kept (single-case runs of the same bench and of the DC bench with an edited netlist, schematic biasgen):
+  - Self-cascoded mirrors, with every cascode gate on SUM or PB and standard-threshold mirror devices, removed both lines but moved IGYR by -1.4 to -4.3% and IREP by up to -3.8% in the DC bench.
+  - Cascodes at half and quarter width with L=1 cut the line capacitance but moved IGYR at code 0 by +2.6% and +7.3% at ff_hot. MMSC and MPB0 sit at the edge of saturation there (the SUM side cascode has 0.16 V against a saturation voltage of 0.19 V), so the static currents follow every change of the cascode operating point. The same holds for MKN, whose drain is VCP, so a different VCP level moves N0 (RS at L=16 or 24 moved IGYR by up to 0.6%).
+  - An NMOS source follower from SUM to VCP put the line 0.7 V below SUM at ss_cold, far under its running level, and IGYR took 41 ns.
+  - Unity-gain amplifiers on the lines with the lines held at VDD in sleep: the amplifier's tail node is pinned near VDD while its output is high, so the lines waited for PB and IGYR took 43 ns at ss_cold. With the lines held at VSS in sleep, the falling cascode sources coupled them to -0.3 V and ss_cold took 44 to 51 ns.
+  - During PW, a transmission gate from each line to its RS or RB reference, or a PMOS follower pulling the line toward the reference, moved the line too little, because the reference itself has only the 20 uA behind it.
+  - A strong PB pull-down during PW (L=0.3) overshot XN2 to 1.34 V and IREP to twice its value, so ss_cold stayed at 16 ns. A pull-down on SUM gained nothing once the lines moved.
+  - An eight-unit amplifier tail brought ff_hot to 13.6 ns but ss_cold to 16.1 ns, and a smaller CR left IREF lower after PW and cost about 3 ns at ss_cold and ff_hot.
+- Fix: RS and RB now set only the references VCPR and VCPBR, which also hold the drains of MKN and MKP at their old level. A unity-gain amplifier (PMOS pair on a four-unit PB tail) drives each cascode line from its reference, so the line capacitance no longer takes current from SUM or PB. During PW both lines are pulled to LK, a PMOS and an NMOS gate drop below VDD, PB is pulled down through a long switch (MBD), BT through MTDL, and XN2 is lifted through MXS, so the tune pair starts with its offset mirror already on. A standing quarter unit (MTQ) keeps DNP awake and an equal copy into DT (MTQC) takes it back out before SUM. The block bench (`signoff sim benches/blocks.toml biasgen`, schematic biasgen, extracted resonator) now settles within 9.5 ns at tt, 13.0 ns at ss_cold, 12.3 ns at ss_hot, 10.0 ns at ff_cold and 14.4 ns at ff_hot, the last set by IGYR at code 0 and IBUF. The DC bench (`biasgen_mismatch --samples 0`) moves IGYR by at most +0.19% at tt, +0.36% at ss_cold and +0.40% at ff_hot, most of it at code 0 from the mismatch of Vds between MTQ and MTQC.
+- Still open: ff_hot keeps only 0.6 ns of margin. LK tracks the lines' level within about 0.3 V only, and PW is shorter at ff_hot, so the lines finish on the amplifiers' 40 uA tails there. The crossings (same bench, band 1) take 17.8 ns at ss_cold_lowrc, 18.8 ns at ss_hot_lowrc, 23.8 ns at ff_cold_highrc and 21.3 ns at ff_hot_lowv_highrc, against 33.5, 33.4, 21.3 and 30.1 ns before. At the two fast crossings IGYR at code 0 is last, because the tune pair still starts late there. Sleep current at ff_hot rose from 0.52 to 0.76 uA (`signoff sim signoff/iglint.toml sleep --corner ff_hot --samples 0`), under the 1 uA limit but over the plan's 0.5 uA, mostly from the amplifiers' input and mirror devices, which see the whole supply in sleep. In the whole circuit (`wake --samples 0` at ss_cold, tt and ff_hot, schematic neggm, extracted resonator) bias_settle fell from 42.9 to 27.9 ns at ss_cold band 0, but startup at ss_cold band 1, code 0 and VTUNE = 0.3 V stays at 46.8 ns with 77% tank compression, so the amplitude loop, not IGYR, sets it now. The wake's bias figure is the replica voltage inside the resonator, which overshoots to 1.9 times its final value about 13 ns after EN and needs another 15 ns to settle, while IREP itself settles in 13 ns.
 
 ## Drawn neggm slowed the wake at code 0
 - Seen: in one-case runs of the wake deck (tt, extracted resonator) with neggm simulated from its first drawing (no filter, 20.5 fF on each of GA and GB, of which 5 fF is the coupling cap's own fringe to its tank node), the high band at code 0 and VTUNE = 0.3 V settled in 49.5 ns against 19.9 ns with neggm's schematic.
