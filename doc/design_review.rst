@@ -143,9 +143,9 @@ resonator, in the runs named.
      - A loop gain about DC cannot show the amplitude loop's stability, and a detector
        on the pair's common-source node has a direct path of the wrong sign.
      - high
-     - The detector sits on the pair's gates against a replica on their common mode, so
-       the tail does not reach it. The amplitude step bench steps the loop's reference in
-       settled oscillation.
+     - The detector sits on the pair's gates against a replica biased from VBN, their DC
+       level, so the tail does not reach it. The amplitude step bench steps the loop's
+       reference in settled oscillation.
      - ``make stability`` (amplitude_step): overshoot 14 to 44% at tt, ss_cold, ff_hot
        and the four crossings against a 20% target, which stays open.
    * - A3

@@ -861,9 +861,7 @@ set bias_size     {w 3.75 l 0.5  nf 1}
 set m1r_size      {w 0.42 l 0.15 nf 1}
 
 set rba_segments 3
-set rma_segments 11
 set rba_length [expr {28.0 / $rba_segments}]
-set rma_length [expr {100.0 / $rma_segments}]
 
 set cap_cc 7.0
 set cap_vb 4.0
@@ -890,15 +888,12 @@ device neggm_amp pfet_01v8_lvt $mirror_size
 device neggm_bias pfet_01v8 $bias_size
 device neggm_m1r nfet_01v8_lvt $m1r_size
 device neggm_rba res_high_po_0p35 [list l $rba_length]
-device neggm_rma res_high_po_0p35 [list l $rma_length]
 device neggm_cap_cc cap_mim_m3_1 [list w $cap_cc l $cap_cc]
 device neggm_cap_vb cap_mim_m3_1 [list w $cap_vb l $cap_vb]
 load $build
 
 set side_nets {TANKP TANKN GA GB}
-foreach name {RBA RMA} partner {RBB RMB} {
-    for {set i 1} {$i < $rma_segments} {incr i} { lappend side_nets ${name}_$i ${partner}_$i }
-}
+for {set i 1} {$i < $rba_segments} {incr i} { lappend side_nets RBA_$i RBB_$i }
 
 # channels, top to bottom, each listing its tracks from the top
 # The tank channel holds the tank tracks alone, and the gate nodes stay in the
@@ -907,7 +902,7 @@ foreach name {RBA RMA} partner {RBB RMB} {
 channel top {VDD - PCAS}
 channel tank {TANKN - TANKP}
 channel gates {VSS TAIL - GA - GB}
-channel detect {VDD VSS VBR VDET VREF VBN NC PCAS}
+channel detect {VDD VSS VDET VREF VBN NC PCAS}
 channel bias {INEG VSS VBN VDET VREF NF PIB OA OB - NC IFIX PBIAS VDD}
 channel steer {ES AS VSS}
 
@@ -940,19 +935,16 @@ align pair bottom
 
 # detector followers about their replica, then the tail halves and the gate bias
 # resistors
-# RBA runs out from VBN and RMA on out to VBR, so that their two GA heads sit side
-# by side near the centre. The tail half is mirrored to keep its straps off the
-# CCA plate strap.
+# The tail half is mirrored to keep its straps off the CCA plate strap.
 row detector p {
     {mos DDL neggm_follower 0 {{VSS d} {VSS d}} {VSS d}}
     {mos MDP neggm_follower 0 {{VDD d} {VDET d}} {GA u}}
-    {mos MDR neggm_replica 0 {{VDD d} {VREF d}} {VBR d}}
+    {mos MDR neggm_replica 0 {{VDD d} {VREF d}} {VBN d}}
     {mos MDN neggm_follower 1 {{VDD d} {VDET d}} {GB u}}
     {mos DDR neggm_follower 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{mos MTA neggm_tail 1 {{TAIL u} {VSS d} {TAIL u} {VSS d}} {NC d}}} \
-    [chain RBA neggm_rba $rba_segments VBN GA d 1] \
-    [chain RMA neggm_rma $rma_segments GA VBR u 1]]
+    [chain RBA neggm_rba $rba_segments VBN GA d 1]]
 
 align detector top
 

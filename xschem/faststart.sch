@@ -41,10 +41,10 @@ C {lab_pin.sym} 620 -180 0 1 {name=l23 lab=D2}
 C {lab_pin.sym} 580 -150 0 0 {name=l24 lab=D1}
 C {lab_pin.sym} 620 -120 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 620 -150 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -220 0 0 {name=C2 W=3 L=3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -220 0 0 {name=C2 W=5 L=5}
 C {lab_pin.sym} 750 -250 0 1 {name=l27 lab=D2}
 C {lab_pin.sym} 750 -190 0 1 {name=l28 lab=VSS}
-T {PULSE is high for about 6 ns after EN rises} 900 -420 0 0 0.2 0.2 {}
+T {PULSE is high for about 12 ns after EN rises at tt. C2 holds it until neggm's tail is on, because a kick released earlier dies away before the pair can take it up.} 900 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MN1P W=2 L=0.15 nf=1}
 C {lab_pin.sym} 920 -330 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l30 lab=ENB}
@@ -83,12 +83,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l54 lab=PULSE}
 C {lab_pin.sym} 20 230 0 1 {name=l55 lab=VCG}
 C {lab_pin.sym} 20 200 0 1 {name=l56 lab=VSS}
 T {precharges VCG to a threshold below VDD} 40 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=0.42 L=1 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MKN W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 320 170 0 1 {name=l57 lab=TANKN}
 C {lab_pin.sym} 280 200 0 0 {name=l58 lab=PULSE}
 C {lab_pin.sym} 320 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l60 lab=VSS}
-T {weak on purpose. A kick that held TANKN at VSS left the pair's gates 0.3 V apart for 8 ns after the pulse, and the amplitude loop read that as swing and cut the tail.} 340 210 0 0 0.2 0.2 {}
+T {weak on purpose. A kick that held TANKN at VSS left the pair's gates 0.3 V apart for 8 ns after the pulse, and the amplitude loop read that as swing and cut the tail. L=0.5 rather than 1, so the released tank starts from a larger step.} 340 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MPBS W=1 L=0.15 nf=1}
 C {lab_pin.sym} 620 170 0 1 {name=l200 lab=PBST}
 C {lab_pin.sym} 580 200 0 0 {name=l201 lab=PULSE}

@@ -148,7 +148,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 930 0 0 {name=CVB W=4 L=4}
 C {lab_pin.sym} 600 900 0 1 {name=l91 lab=VBN}
 C {lab_pin.sym} 600 960 0 1 {name=l92 lab=VSS}
 T {DETECTOR} 0 1080 0 0 0.4 0.4 {}
-T {The followers ride the pair's gates. The replica sits on the gates' common mode, so a common-mode jump at wake does not read as swing.} 0 1110 0 0 0.2 0.2 {}
+T {The followers ride the pair's gates. The replica sits on VBN, the gates' own DC level, so no resistors load the gates, and at wake the replica leads the gates instead of lagging them, so the loop does not cut the tail while the bias comes up.} 0 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1230 0 0 {name=MDP W=4 L=0.5 nf=1}
 C {lab_pin.sym} 20 1200 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} -20 1230 0 0 {name=l94 lab=GA}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 620 1230 0 1 {name=l104 lab=VSS}
 T {12 uA} 640 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1230 0 0 {name=MDR W=4.8 L=0.5 nf=1}
 C {lab_pin.sym} 920 1200 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 880 1230 0 0 {name=l106 lab=VBR}
+C {lab_pin.sym} 880 1230 0 0 {name=l106 lab=VBN}
 C {lab_pin.sym} 920 1260 0 1 {name=l107 lab=VREF}
 C {lab_pin.sym} 920 1230 0 1 {name=l108 lab=VSS}
 T {0.6 of the followers' density sets the target} 940 1240 0 0 0.2 0.2 {}
@@ -176,15 +176,6 @@ C {lab_pin.sym} 1220 1200 0 1 {name=l109 lab=VREF}
 C {lab_pin.sym} 1180 1230 0 0 {name=l110 lab=NF}
 C {lab_pin.sym} 1220 1260 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1220 1230 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 1230 0 0 {name=RMA W=0.35 L=100}
-C {lab_pin.sym} 1500 1260 0 1 {name=l113 lab=GA}
-C {lab_pin.sym} 1500 1200 0 1 {name=l114 lab=VBR}
-C {lab_pin.sym} 1480 1230 0 0 {name=l115 lab=VSS}
-T {90 kohm} 1540 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1230 0 0 {name=RMB W=0.35 L=100}
-C {lab_pin.sym} 1800 1260 0 1 {name=l116 lab=GB}
-C {lab_pin.sym} 1800 1200 0 1 {name=l117 lab=VBR}
-C {lab_pin.sym} 1780 1230 0 0 {name=l118 lab=VSS}
 T {PREAMPLIFIER} 0 1380 0 0 0.4 0.4 {}
 T {Diode loads with cross-coupled devices at 0.6 of their width give a gain of about 2.5 and no hysteresis.} 0 1410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1530 0 0 {name=MAS W=2 L=0.5 nf=1}

@@ -25,7 +25,7 @@ Iglint is a duty-cycled local oscillator IP for the wake-up receiver of a wearab
 
 Each side of the resonator is a grounded gyrator. A PMOS source feeds the tank node (A). A common-gate NMOS (M2) runs from A through R2 to node B, and a common-source NMOS (M1) with R1 under it has its drain at B and its gate at A through the series resistor RF. The loop has exactly one inversion, so it sets its own DC levels, and the stack holds only one gate-source drop, so it fits 1.62 V. RF and the gate capacitance add loop delay, which lifts the tank Q from about 1 to between 2 and 6. The common-gate gate VCG comes from a replica, and a constant 40 uA (IREP) in the replica's bottom resistor holds M1's drain-source voltage near 0.19 V at every code. BAND = 0 switches in a bank on A, on M1's gate and on B, each sized to its node's high-band capacitance.
 
-The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Their bias VBN comes from a copy of M1 at six times its density, so it sits 0.11 to 0.25 V above the tank's DC level and the pair keeps its headroom at every code. A proportional amplitude loop sets the tail. Two followers on the pair's gates are compared with a replica on the gates' common mode, a preamplifier with a gain of about 2.5 drives a steering pair, and the share that the steering pair sends into the tail's diode sets both the tail and the PMOS returns, which are copies of the same diode current, so the gyrators' DC currents do not move. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from biasgen's reference that does not grow with CODE. faststart pulls TANKN down a little and precharges VCG and PCAS for about 6 ns after EN rises, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
+The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Their bias VBN comes from a copy of M1 at six times its density, so it sits 0.11 to 0.25 V above the tank's DC level and the pair keeps its headroom at every code. A proportional amplitude loop sets the tail. Two followers on the pair's gates are compared with a replica biased from VBN, the gates' DC level, a preamplifier with a gain of about 2.5 drives a steering pair, and the share that the steering pair sends into the tail's diode sets both the tail and the PMOS returns, which are copies of the same diode current, so the gyrators' DC currents do not move. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from biasgen's reference that does not grow with CODE. faststart pulls TANKN down a little and precharges VCG and PCAS for about 12 ns after EN rises (tt), so the kick is released once neggm's tail is on, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
 
 The resonator and neggm are drawn by `layout/core.tcl` (DRC and LVS clean, capacitance-only extraction), and every row simulates their extracted netlists.
 

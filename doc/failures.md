@@ -132,3 +132,22 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: in one-case runs of the wake deck (tt, extracted resonator) with neggm simulated from its first drawing (no filter, 20.5 fF on each of GA and GB, of which 5 fF is the coupling cap's own fringe to its tank node), the high band at code 0 and VTUNE = 0.3 V settled in 49.5 ns against 19.9 ns with neggm's schematic.
 - Cause: at code 0 the amplitude loop cuts the tail after the kick's first burst and the swing falls to a few mV, so the settling time is mostly the regrowth, which is slow where the excess gain is small. Every load on the pair's gates, the tank and the loop's nodes slows it. Adding 5 fF to each gate of the schematic neggm costs 4.3 ns there. The layout's own devices (split fingers, shared drains) with no wiring capacitance at all give 22.4 ns.
 - Fix: partly. The pair sits against the gate channel, the followers against it from below, the gate-bias chains put their GA heads side by side next to the centre, and TAIL runs above the gate tracks. That brings the gate nodes to 17.8 and 17.3 fF. In `signoff sim signoff/iglint.toml wake --corner tt` the ten cases now take 17.6 to 45.7 ns, against 16.2 to 24.5 ns with the schematic neggm, and code 0 is still the slow point in both bands. The start-up after the kick has to be made less sensitive in the loop itself, which is still open. The core bench settles in 13.9 to 27.5 ns at the five corners (`signoff run signoff/iglint_core.toml`).
+
+## Kick released before the tail was on
+- Seen: with neggm simulated from its drawing, band 1 at code 0 and VTUNE = 0.3 V settled in 45.7 ns at tt (`signoff sim signoff/iglint.toml wake --corner tt`). One-case runs of the wake deck at ff_hot took 50 to 85 ns at code 0, and band 1 at VTUNE = 0.3 V did not oscillate at all (0.3 mVpp at 160 ns).
+- Cause: faststart released the kick about 6 ns after EN, but neggm's tail came on only about 10 ns after EN. IFIX arrives about 4 ns after EN, and ES and NC then take about 4 ns more, because the steering pair's sources and MT's gates hang on them. By then the kick's ring had fallen to about 1 mV. While VBN rose during the pulse, the replica's gate, taken from the gates' midpoint through 45 kohm, lagged the gates, so VREF sat 50 to 70 mV under VDET and the loop held ME1 at a small share. At ff_hot in band 1 at code 0 the excess gain is barely above one, so growth from 1 mV outlasts the run.
+- Fix: faststart's C2 is 5 x 5 um, so its pulse lasts about 12 ns at tt and the kick is released with the tail on, and MKN has L = 0.5 um for a larger step. MDR takes its gate from VBN, so it leads the gates at wake instead of lagging them, and RMA and RMB are gone, which also takes their load off the gates. In `signoff sim signoff/iglint.toml wake --samples 0` (extracted resonator and neggm) the ten cases now take 18.8 to 29.5 ns at tt, 13.4 to 18.9 ns at ff_hot and 14.0 to 22.2 ns at ff_cold, and every case oscillates. The slow corners lost time instead (see the entry on the longer pulse).
+
+## Start-up tries that were not kept
+Each was a one-case run of the wake deck with an edited copy of neggm's extracted netlist, at tt unless named.
+- A replica at lower density (MRS from 2.4 to 1.2 um), so that the tail starts fully on. Band 1 and band 0 at code 0 and VTUNE = 0.3 V took 44.6 and 48.9 ns (45.7 and 42.2 before), and the tank swing rose to 480 and 540 mVpp (37 and 70% compression), because the tail still came on after the kick had died, and the loop is too weak at code 0 to pull a larger start tail back.
+- A standing 10 uA into NC from IFIX (a W = 2 um copy). Same result, 42.5 and 44.9 ns at 490 and 550 mVpp.
+- Returns set by a pair replica (W = 2.67 um, L = 0.15 um, gate on VBN) stacked on MNP, so that they follow the real tail while MT is in triode (design review B2). Band 1 at code 0 ran at 445 instead of 487 MHz and settled in 43.5 ns. With the VBN replica and the longer pulse added it still took 40.6 ns at tt, 49.3 ns at ss_cold and 73.7 ns at ff_hot.
+- A separate longer pulse for the kick alone, with the precharge pulse at its first length. Band 1 at code 0 and VTUNE = 0.9 V took 33.0 ns at tt, and the band 1 code 0 cases took 47.4 and 43.2 ns at ss_cold.
+- The VBN replica alone, with the first pulse. Code 0 took 27.3 ns at tt, but at ff_hot band 1 at VTUNE = 0.3 V grew with a time constant near 50 ns and had not settled by 160 ns.
+- A pulse twice as long again (C2 7 x 7 um) gained nothing over 5 x 5 um and made bias_settle 3 to 4 ns later.
+
+## Longer pulse delayed the bias line at the slow corners
+- Seen: with the longer faststart pulse, `signoff sim signoff/iglint.toml wake --samples 0` put band 1 at code 0 at 44.9 ns (VTUNE = 0.3 V) and 37.1 ns (0.9 V) at ss_cold, against 26.7 and 23.8 ns before (one-case runs of the same deck on the earlier core), and band 1 at code 7 and VTUNE = 0.9 V at 30.0 ns at ss_hot, against 20.3 ns. Band 0 at code 0 and VTUNE = 0.3 V at ss_hot went the other way, from 40.9 to 32.9 ns.
+- Cause: the pulse also pulls PBIAS, and at the slow corners it now lasts about 20 ns, so the resonator's bias current overshoots and recovers later (bias_settle 29.8 ns against 16.5 ns in the ss_hot case). The swing is settled by about 25 ns after EN in these cases, and the period then follows the bias line, 2 to 3% off for some 10 ns. Before, the swing grew slowly enough to arrive after the bias line.
+- Fix: open. A kick pulse of its own with the precharge pulse at its first length did not help (see the tries above), because the faster start then overshoots the swing while IGYR is still creeping. The bias generator's own settling (22 to 43 ns against the plan's 15 ns) is the larger part, and the PBIAS pull may have to end before the kick once that is fixed.
