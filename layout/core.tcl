@@ -16,7 +16,7 @@ set hold_size  {w 0.42 l 8.0  nf 1}
 set idle_size  {w 0.42 l 0.15 nf 1}
 
 set rf_type    res_high_po_0p69
-set rf_length  3.13
+set rf_length  2.5
 set rcr_type   res_high_po_0p69
 set rcr_length 6.58
 set r1_size    {w 6.0 l 4.0}
@@ -25,16 +25,14 @@ set rxr_size   {w 1.0 l 8.0}
 set r2r_size   {w 1.0 l 32.0}
 set r2r_segments 4
 
-set cap_a      4.3
-set cap_g      5.1
 set cap_cg     5.0
-set cap_b_unit 6.41
+set cap_b_unit 7.6
 set cap_b_count 4
 set bank_a_unit 5.11
 set bank_a_count 2
 set bank_g_unit 5.11
 set bank_g_count 2
-set bank_b_unit 7.16
+set bank_b_unit 8.7
 set bank_b_count 4
 
 # GRID
@@ -722,8 +720,6 @@ device resonator_r1 res_generic_po $r1_size
 device resonator_r2 res_generic_po $r2_size
 device resonator_rxr res_generic_po $rxr_size
 device resonator_r2r res_generic_po [dict replace $r2r_size l [expr {[dict get $r2r_size l] / $r2r_segments}]]
-device resonator_cap_a cap_mim_m3_1 [list w $cap_a l $cap_a]
-device resonator_cap_g cap_mim_m3_1 [list w $cap_g l $cap_g]
 device resonator_cap_cg cap_mim_m3_1 [list w $cap_cg l $cap_cg]
 device resonator_cap_b cap_mim_m3_1 [list w $cap_b_unit l $cap_b_unit]
 device resonator_bank_a cap_mim_m3_1 [list w $bank_a_unit l $bank_a_unit]
@@ -764,8 +760,8 @@ row sources n {
 }
 
 # common-gate M2, ABBA with dummies
-# RF, the tank MIM and its switched bank sit beside M2, so that the tank node and
-# the bank's floating plate each stay on one track. The riser brings the gate
+# RF and the tank's switched bank sit beside M2, so that the tank node and the
+# bank's floating plate each stay on one track. The riser brings the gate
 # bank's plate up to its hold without a spine.
 row common_gate p {
     {mos D2L resonator_m2_dummy 0 {{VSS d} {VSS d}} {VSS d}}
@@ -776,12 +772,11 @@ row common_gate p {
     {mos D2R resonator_m2_dummy 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{res RFP resonator_rf 0 TANKP GP}} \
-    {{mim CAP resonator_cap_a 1 TANKP VSS}} \
     [units CKAP resonator_bank_a $bank_a_count 1 TANKP KAP u] \
-    {{mos MSAP resonator_switch_a 0 {{KAP u} {VSS d}} {BANDB d}}} \
-    {{riser RKGP {} 0 KGP}}]
+    {{riser RKGP {} 0 KGP}} \
+    {{mos MSAP resonator_switch_a 0 {{KAP u} {VSS d}} {BANDB d}}}]
 
-# common-source M1, ABBA with dummies, beside the gate node's MIM, its bank and R2
+# common-source M1, ABBA with dummies, beside the gate node's bank and R2
 # A gate link runs beside a source stripe rather than a B stripe.
 row common_source p {
     {mos D1L resonator_m1_dummy 0 {{VSS d} {VSS d}} {VSS d}}
@@ -792,7 +787,6 @@ row common_source p {
     {mos D1R resonator_m1_dummy 1 {{VSS d} {VSS d}} {VSS d}}
 } [concat \
     {{res R2P resonator_r2 0 S2P INTP}} \
-    {{mim CGP resonator_cap_g 0 GP VSS}} \
     [units CKGP resonator_bank_g $bank_g_count 1 GP KGP u] \
     {{mos MSGP resonator_switch_g 0 {{KGP u} {VSS d}} {BANDB u}}}]
 
