@@ -146,7 +146,7 @@ C {lab_pin.sym} 1980 0 0 0 {name=l102 lab=ENB}
 C {lab_pin.sym} 2020 30 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2020 0 0 1 {name=l104 lab=VSS}
 T {CODE DAC} 0 180 0 0 0.4 0.4 {}
-T {IGYR is 10 uA x (N0 + CODE + t). N0 = 2 is the two MA devices.} 0 210 0 0 0.2 0.2 {}
+T {IGYR is 15 uA x (N0 + CODE + t). N0 = 1.33 is the two MA devices.} 0 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MA0 W=4 L=0.35 nf=1}
 C {lab_pin.sym} 20 270 0 1 {name=l105 lab=UN}
 C {lab_pin.sym} -20 300 0 0 {name=l106 lab=IREF}
@@ -167,7 +167,8 @@ C {lab_pin.sym} 600 270 0 1 {name=l117 lab=SUM}
 C {lab_pin.sym} 600 330 0 1 {name=l118 lab=VCP}
 C {lab_pin.sym} 580 300 0 0 {name=l119 lab=VSS}
 T {sets the PMOS cascode gate below SUM} 620 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MB0 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MB0 W=6 L=0.35 nf=1}
+T {15 uA unit, 1.5 x the reference, so code 7 reaches the high band's top at ss_hot} 40 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 420 0 1 {name=l120 lab=U0}
 C {lab_pin.sym} -20 450 0 0 {name=l121 lab=IREF}
 C {lab_pin.sym} 20 480 0 1 {name=l122 lab=VSS}
@@ -188,12 +189,12 @@ C {lab_pin.sym} 620 420 0 1 {name=l132 lab=VDD}
 C {lab_pin.sym} 580 450 0 0 {name=l133 lab=C0B}
 C {lab_pin.sym} 620 480 0 1 {name=l134 lab=K0}
 C {lab_pin.sym} 620 450 0 1 {name=l135 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MC0 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MC0 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 20 570 0 1 {name=l136 lab=U1}
 C {lab_pin.sym} -20 600 0 0 {name=l137 lab=IREF}
 C {lab_pin.sym} 20 630 0 1 {name=l138 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l139 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MC1 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=MC1 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 220 570 0 1 {name=l140 lab=U1}
 C {lab_pin.sym} 180 600 0 0 {name=l141 lab=IREF}
 C {lab_pin.sym} 220 630 0 1 {name=l142 lab=VSS}
@@ -213,22 +214,22 @@ C {lab_pin.sym} 820 570 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l153 lab=C1B}
 C {lab_pin.sym} 820 630 0 1 {name=l154 lab=K1}
 C {lab_pin.sym} 820 600 0 1 {name=l155 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=MD0 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 750 0 0 {name=MD0 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 20 720 0 1 {name=l156 lab=U2}
 C {lab_pin.sym} -20 750 0 0 {name=l157 lab=IREF}
 C {lab_pin.sym} 20 780 0 1 {name=l158 lab=VSS}
 C {lab_pin.sym} 20 750 0 1 {name=l159 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 750 0 0 {name=MD1 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 750 0 0 {name=MD1 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 220 720 0 1 {name=l160 lab=U2}
 C {lab_pin.sym} 180 750 0 0 {name=l161 lab=IREF}
 C {lab_pin.sym} 220 780 0 1 {name=l162 lab=VSS}
 C {lab_pin.sym} 220 750 0 1 {name=l163 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 750 0 0 {name=MD2 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 750 0 0 {name=MD2 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 420 720 0 1 {name=l164 lab=U2}
 C {lab_pin.sym} 380 750 0 0 {name=l165 lab=IREF}
 C {lab_pin.sym} 420 780 0 1 {name=l166 lab=VSS}
 C {lab_pin.sym} 420 750 0 1 {name=l167 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 750 0 0 {name=MD3 W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 750 0 0 {name=MD3 W=6 L=0.35 nf=1}
 C {lab_pin.sym} 620 720 0 1 {name=l168 lab=U2}
 C {lab_pin.sym} 580 750 0 0 {name=l169 lab=IREF}
 C {lab_pin.sym} 620 780 0 1 {name=l170 lab=VSS}
@@ -463,7 +464,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1750 0 0 {name=CW W=5 L=5}
 C {lab_pin.sym} 1400 1720 0 1 {name=l345 lab=WPRE}
 C {lab_pin.sym} 1400 1780 0 1 {name=l346 lab=VSS}
 T {FINE TUNE} 0 1900 0 0 0.4 0.4 {}
-T {A degenerated PMOS and NMOS pair compare VTUNE with a divider of the bias, and their difference (DNP) adds 0 to about 1.5 units to SUM as VTUNE goes from 0.3 to 1.5 V.} 0 1930 0 0 0.2 0.2 {}
+T {A degenerated PMOS and NMOS pair compare VTUNE with a divider of the bias, and their difference (DNP) adds 0 to about 2 units to SUM as VTUNE goes from 0.3 to 1.5 V.} 0 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2050 0 0 {name=MX0 W=4 L=0.5 nf=1}
 C {lab_pin.sym} 20 2020 0 1 {name=l347 lab=VDD}
 C {lab_pin.sym} -20 2050 0 0 {name=l348 lab=PB}
@@ -595,7 +596,8 @@ C {lab_pin.sym} 1220 2320 0 1 {name=l443 lab=DNP}
 C {lab_pin.sym} 1180 2350 0 0 {name=l444 lab=VCN}
 C {lab_pin.sym} 1220 2380 0 1 {name=l445 lab=DA}
 C {lab_pin.sym} 1220 2350 0 1 {name=l446 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2350 0 0 {name=MDM W=4 L=0.35 nf=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 2350 0 0 {name=MDM W=8 L=0.35 nf=1}
+T {twice the diode, which keeps adjacent codes overlapping by 1.5% or more} 1440 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 2320 0 1 {name=l447 lab=DT}
 C {lab_pin.sym} 1380 2350 0 0 {name=l448 lab=DNP}
 C {lab_pin.sym} 1420 2380 0 1 {name=l449 lab=VSS}
