@@ -16,7 +16,7 @@ set hold_size  {w 0.42 l 8.0  nf 1}
 set idle_size  {w 0.42 l 0.15 nf 1}
 
 set rf_type    res_high_po_0p69
-set rf_length  2.5
+set rf_length  2.8
 set rcr_type   res_high_po_0p69
 set rcr_length 6.58
 set r1_size    {w 6.0 l 4.0}
@@ -26,13 +26,13 @@ set r2r_size   {w 1.0 l 32.0}
 set r2r_segments 4
 
 set cap_cg     5.0
-set cap_b_unit 7.6
+set cap_b_unit 7.45
 set cap_b_count 4
 set bank_a_unit 5.11
 set bank_a_count 2
 set bank_g_unit 5.11
 set bank_g_count 2
-set bank_b_unit 8.7
+set bank_b_unit 8.5
 set bank_b_count 4
 
 # GRID

@@ -76,11 +76,11 @@ C {sky130_fd_pr/res_generic_po.sym} 300 300 0 0 {name=R2P W=1.5 L=4}
 C {lab_pin.sym} 300 270 0 1 {name=l42 lab=S2P}
 C {lab_pin.sym} 300 330 0 1 {name=l43 lab=INTP}
 T {R2, 136 ohm, holds Gm2 under Gm1} 320 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RFP W=0.69 L=2.5}
+C {sky130_fd_pr/res_high_po.sym} 500 300 0 0 {name=RFP W=0.69 L=2.8}
 C {lab_pin.sym} 500 270 0 1 {name=l44 lab=TANKP}
 C {lab_pin.sym} 500 330 0 1 {name=l45 lab=GP}
 C {lab_pin.sym} 480 300 0 0 {name=l46 lab=VSS}
-T {RF, 1.7 kohm at a drawable width. Its loop delay lifts Q, and it is shorter with no MIM on A so that Q at ss_cold and high current stays under its earlier peak.} 520 310 0 0 0.2 0.2 {}
+T {RF, 1.8 kohm at a drawable width, loop delay lifts Q. It was shortened when the MIM on A went, to limit Q at ss_cold, but a shorter one lets code 0 drift at ff_hot.} 520 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=M1PA W=15 L=0.15 nf=3}
 C {lab_pin.sym} 820 270 0 1 {name=l47 lab=INTP}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=GP}
@@ -92,10 +92,10 @@ C {lab_pin.sym} 1100 270 0 1 {name=l51 lab=S1P}
 C {lab_pin.sym} 1100 330 0 1 {name=l52 lab=VSS}
 T {R1, 34 ohm} 1120 310 0 0 0.2 0.2 {}
 T {No MIM on A or on M1's gate. Their devices and wiring hold the Q, and a MIM there cost the high band its top at ss_hot.} 0 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=CBP1 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 450 0 0 {name=CBP1 W=7.45 L=7.45}
 C {lab_pin.sym} 600 420 0 1 {name=l57 lab=INTP}
 C {lab_pin.sym} 600 480 0 1 {name=l58 lab=VSS}
-T {482 fF in four units. C_B over C_A sets Q, and the unit centres the high band on the extracted core.} 620 460 0 0 0.2 0.2 {}
+T {463 fF in four units. C_B over C_A sets Q, and the unit centres the high band on the extracted core.} 620 460 0 0 0.2 0.2 {}
 T {GYRATOR N} 0 580 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=M2NA W=3.75 L=0.15 nf=1}
 C {lab_pin.sym} 20 670 0 1 {name=l59 lab=TANKN}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 20 700 0 1 {name=l62 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 300 700 0 0 {name=R2N W=1.5 L=4}
 C {lab_pin.sym} 300 670 0 1 {name=l63 lab=S2N}
 C {lab_pin.sym} 300 730 0 1 {name=l64 lab=INTN}
-C {sky130_fd_pr/res_high_po.sym} 500 700 0 0 {name=RFN W=0.69 L=2.5}
+C {sky130_fd_pr/res_high_po.sym} 500 700 0 0 {name=RFN W=0.69 L=2.8}
 C {lab_pin.sym} 500 670 0 1 {name=l65 lab=TANKN}
 C {lab_pin.sym} 500 730 0 1 {name=l66 lab=GN}
 C {lab_pin.sym} 480 700 0 0 {name=l67 lab=VSS}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 820 700 0 1 {name=l71 lab=VSS}
 C {sky130_fd_pr/res_generic_po.sym} 1100 700 0 0 {name=R1N W=6 L=4}
 C {lab_pin.sym} 1100 670 0 1 {name=l72 lab=S1N}
 C {lab_pin.sym} 1100 730 0 1 {name=l73 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=CBN1 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 850 0 0 {name=CBN1 W=7.45 L=7.45}
 C {lab_pin.sym} 600 820 0 1 {name=l78 lab=INTN}
 C {lab_pin.sym} 600 880 0 1 {name=l79 lab=VSS}
 T {LOW BAND BANKS} 0 980 0 0 0.4 0.4 {}
@@ -166,8 +166,8 @@ C {lab_pin.sym} 920 1070 0 1 {name=l108 lab=INTP}
 C {lab_pin.sym} 880 1100 0 0 {name=l109 lab=BANDB}
 C {lab_pin.sym} 920 1130 0 1 {name=l110 lab=KBP}
 C {lab_pin.sym} 920 1100 0 1 {name=l111 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CKBP1 W=8.7 L=8.7}
-T {four 8.7 um units, which give the low band equal margins at its two edges} 920 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CKBP1 W=8.5 L=8.5}
+T {four 8.5 um units, which give the low band equal margins at its two edges} 920 1210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 1170 0 1 {name=l112 lab=KBP}
 C {lab_pin.sym} 900 1230 0 1 {name=l113 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=MDBP W=0.42 L=0.15 nf=1}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 920 1470 0 1 {name=l138 lab=INTN}
 C {lab_pin.sym} 880 1500 0 0 {name=l139 lab=BANDB}
 C {lab_pin.sym} 920 1530 0 1 {name=l140 lab=KBN}
 C {lab_pin.sym} 920 1500 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CKBN1 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=CKBN1 W=8.5 L=8.5}
 C {lab_pin.sym} 900 1570 0 1 {name=l142 lab=KBN}
 C {lab_pin.sym} 900 1630 0 1 {name=l143 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MDBN W=0.42 L=0.15 nf=1}
@@ -259,22 +259,22 @@ C {lab_pin.sym} 820 3030 0 1 {name=l322 lab=S1N}
 C {lab_pin.sym} 820 3000 0 1 {name=l323 lab=VSS}
 T {MIM UNITS} 1600 -120 0 0 0.4 0.4 {}
 T {The larger capacitors are arrays of equal units, sized for the same total within 0.1% including the perimeter term.} 1600 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP2 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CBP2 W=7.45 L=7.45}
 C {lab_pin.sym} 1600 -30 0 1 {name=l400 lab=INTP}
 C {lab_pin.sym} 1600 30 0 1 {name=l401 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CBP3 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=CBP3 W=7.45 L=7.45}
 C {lab_pin.sym} 1800 -30 0 1 {name=l402 lab=INTP}
 C {lab_pin.sym} 1800 30 0 1 {name=l403 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CBP4 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=CBP4 W=7.45 L=7.45}
 C {lab_pin.sym} 2000 -30 0 1 {name=l404 lab=INTP}
 C {lab_pin.sym} 2000 30 0 1 {name=l405 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 150 0 0 {name=CBN2 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 150 0 0 {name=CBN2 W=7.45 L=7.45}
 C {lab_pin.sym} 1600 120 0 1 {name=l406 lab=INTN}
 C {lab_pin.sym} 1600 180 0 1 {name=l407 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=CBN3 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 150 0 0 {name=CBN3 W=7.45 L=7.45}
 C {lab_pin.sym} 1800 120 0 1 {name=l408 lab=INTN}
 C {lab_pin.sym} 1800 180 0 1 {name=l409 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 150 0 0 {name=CBN4 W=7.6 L=7.6}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 150 0 0 {name=CBN4 W=7.45 L=7.45}
 C {lab_pin.sym} 2000 120 0 1 {name=l410 lab=INTN}
 C {lab_pin.sym} 2000 180 0 1 {name=l411 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CKAP2 W=5.11 L=5.11}
@@ -289,21 +289,21 @@ C {lab_pin.sym} 1600 630 0 1 {name=l417 lab=KGP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 750 0 0 {name=CKGN2 W=5.11 L=5.11}
 C {lab_pin.sym} 1600 720 0 1 {name=l418 lab=GN}
 C {lab_pin.sym} 1600 780 0 1 {name=l419 lab=KGN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CKBP2 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CKBP2 W=8.5 L=8.5}
 C {lab_pin.sym} 1600 870 0 1 {name=l420 lab=KBP}
 C {lab_pin.sym} 1600 930 0 1 {name=l421 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=CKBP3 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 900 0 0 {name=CKBP3 W=8.5 L=8.5}
 C {lab_pin.sym} 1800 870 0 1 {name=l422 lab=KBP}
 C {lab_pin.sym} 1800 930 0 1 {name=l423 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CKBP4 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CKBP4 W=8.5 L=8.5}
 C {lab_pin.sym} 2000 870 0 1 {name=l424 lab=KBP}
 C {lab_pin.sym} 2000 930 0 1 {name=l425 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CKBN2 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1050 0 0 {name=CKBN2 W=8.5 L=8.5}
 C {lab_pin.sym} 1600 1020 0 1 {name=l426 lab=KBN}
 C {lab_pin.sym} 1600 1080 0 1 {name=l427 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1050 0 0 {name=CKBN3 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1050 0 0 {name=CKBN3 W=8.5 L=8.5}
 C {lab_pin.sym} 1800 1020 0 1 {name=l428 lab=KBN}
 C {lab_pin.sym} 1800 1080 0 1 {name=l429 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1050 0 0 {name=CKBN4 W=8.7 L=8.7}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1050 0 0 {name=CKBN4 W=8.5 L=8.5}
 C {lab_pin.sym} 2000 1020 0 1 {name=l430 lab=KBN}
 C {lab_pin.sym} 2000 1080 0 1 {name=l431 lab=VSS}
