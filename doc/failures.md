@@ -132,3 +132,24 @@ Each entry is a failure met while building Iglint, with its cause and the fix th
 - Seen: in one-case runs of the wake deck (tt, extracted resonator) with neggm simulated from its first drawing (no filter, 20.5 fF on each of GA and GB, of which 5 fF is the coupling cap's own fringe to its tank node), the high band at code 0 and VTUNE = 0.3 V settled in 49.5 ns against 19.9 ns with neggm's schematic.
 - Cause: at code 0 the amplitude loop cuts the tail after the kick's first burst and the swing falls to a few mV, so the settling time is mostly the regrowth, which is slow where the excess gain is small. Every load on the pair's gates, the tank and the loop's nodes slows it. Adding 5 fF to each gate of the schematic neggm costs 4.3 ns there. The layout's own devices (split fingers, shared drains) with no wiring capacitance at all give 22.4 ns.
 - Fix: partly. The pair sits against the gate channel, the followers against it from below, the gate-bias chains put their GA heads side by side next to the centre, and TAIL runs above the gate tracks. That brings the gate nodes to 17.8 and 17.3 fF. In `signoff sim signoff/iglint.toml wake --corner tt` the ten cases now take 17.6 to 45.7 ns, against 16.2 to 24.5 ns with the schematic neggm, and code 0 is still the slow point in both bands. The start-up after the kick has to be made less sensitive in the loop itself, which is still open. The core bench settles in 13.9 to 27.5 ns at the five corners (`signoff run signoff/iglint_core.toml`).
+
+## Coverage could not be centred with the MIMs alone
+- Seen: `signoff sim signoff/iglint.toml tuning --corner ss_hot,ff_cold --samples 0` on the drawn core (extracted resonator and neggm, schematic biasgen, commit 3bbeb14) gave the high band 367 to 763 MHz at ss_hot and 663 to 1167 MHz at ff_cold, and the low band 198 to 413 and 362 to 671 MHz. The top at ss_hot over the bottom at ff_cold was 1.15 in the high band and 1.14 in the low band, against 1.27 and 1.32 for 8% beyond every edge, so no shift of a whole band could meet both of its edges.
+- Cause: the code plan (20 to 105 uA of IGYR) spans a factor of 2.1 in frequency at ss_hot but only 1.8 at ff_cold, and code 0 runs 1.8 times faster at ff_cold than at ss_hot. The tank swing is 1.0 to 1.15 Vpp at ss_hot and compresses the gyrator there.
+- Fix: the span was widened at the top. Without the MIMs on A and on M1's gate the top at ss_hot rises more than the bottom at ff_cold (31% against 17% in the high band, in single-point runs of the tuning deck with one code and VTUNE held for 110 ns). The DAC's code units are 15 uA instead of 10 uA over the same 20 uA offset, and the tune mirror is doubled, so code 7 at 1.5 V draws 159 uA at ss_hot while code 0 at 0.3 V stays at 22 to 24 uA. The B units (7.45 um) and the B bank's units (8.5 um) then centre the two bands. In `signoff sim signoff/iglint.toml tuning --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (commit 5c09da4, extracted core) the bands reach:
+
+| Band | Lowest, ff_cold, MHz | Highest, ss_hot, MHz | Margin below | Margin above | Least overlap |
+|---|---|---|---|---|---|
+| Low | 371.1 | 487.3 | 7.8% | 8.3% | 1.55% (ss_hot, codes 6 and 7) |
+| High | 745.3 | 1065.0 | 15.4% | 14.5% | 1.64% (ss_hot, codes 6 and 7) |
+
+The run current at tt peaks at 2.86 mA (high band, code 7, VTUNE = 1.5 V). The low band's bottom is still 0.8% short of the 8% target, because code 0 at ss_hot runs at 203 MHz and a lower offset would take it below what the tuning post can measure.
+
+## Frequency-plan tries that were not kept
+Figures are from single-point runs of the tuning deck on the extracted core unless a bench is named.
+- A lower offset (MA at 3 um, 15 uA): with the MIMs still in place the high band at ff_cold, code 0 and VTUNE = 0.3 V no longer started, and its swing decayed to 0.03 mV by 110 ns. Without the MIMs it started, but the low band at ss_hot and code 0 ran at 178 MHz, where the tuning post's 30 ns window holds only two rising edges in a half and gave no value (`signoff sim signoff/iglint.toml tuning --corner ss_hot,ff_cold --samples 0`). The offset stays at 20 uA, and that point now runs at 201 MHz.
+- Two B units instead of four, or no MIM on M1's gate alone: the same ff_cold point did not start, because the tank Q at low current fell.
+- 15 uA code units with the tune mirror unchanged: codes 6 and 7 at ss_hot overlapped by 0.85% (low band) and 0.88% (high band), against 1%.
+- RF kept at 2 kohm without the MIM on A: tank_q of the high band at ss_cold rose to 24.7 at 105 uA and 27.6 at 140 uA (`signoff sim signoff/iglint.toml gyrator_ac`, extracted resonator), against 12.8 and 15.0 on commit 3bbeb14.
+- RF at 1.7 kohm: tank_q at ss_cold came back to 12.7 and 14.1, but in the five-corner tuning run the first point at ff_hot (code 0, VTUNE = 0.3 V) moved 0.51% (low band) and 0.87% (high band) between the halves of its window, against 0.5%, so ff_hot gave no value. In a single-point run of the low band the swing had settled by 50 ns, and the frequency still fell from 368 to 340 MHz between 40 and 70 ns while the amplitude loop settled. A longer RF, and so a higher Q at low current, holds the frequency: at 1.8 kohm tank_q at ss_cold is 17.4 at 105 uA and 19.6 at 140 uA.
+- First layout without the MIMs: DRC failed on metal2 spacing (m2.2), because the gate bank's riser fell 0.34 um from the KGN strap of MSGN. The riser now sits between the tank bank and its switch.
