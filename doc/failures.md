@@ -160,3 +160,24 @@ Each was a one-case run of the wake deck with an edited copy of neggm's extracte
 - Seen: with the longer faststart pulse, `signoff sim signoff/iglint.toml wake --samples 0` put band 1 at code 0 at 44.9 ns (VTUNE = 0.3 V) and 37.1 ns (0.9 V) at ss_cold, against 26.7 and 23.8 ns before (one-case runs of the same deck on the earlier core), and band 1 at code 7 and VTUNE = 0.9 V at 30.0 ns at ss_hot, against 20.3 ns. Band 0 at code 0 and VTUNE = 0.3 V at ss_hot went the other way, from 40.9 to 32.9 ns.
 - Cause: the pulse also pulls PBIAS, and at the slow corners it now lasts about 20 ns, so the resonator's bias current overshoots and recovers later (bias_settle 29.8 ns against 16.5 ns in the ss_hot case). The swing is settled by about 25 ns after EN in these cases, and the period then follows the bias line, 2 to 3% off for some 10 ns. Before, the swing grew slowly enough to arrive after the bias line.
 - Fix: open. A kick pulse of its own with the precharge pulse at its first length did not help (see the tries above), because the faster start then overshoots the swing while IGYR is still creeping. The bias generator's own settling (22 to 43 ns against the plan's 15 ns) is the larger part, and the PBIAS pull may have to end before the kick once that is fixed.
+
+## Coverage could not be centred with the MIMs alone
+- Seen: `signoff sim signoff/iglint.toml tuning --corner ss_hot,ff_cold --samples 0` on the drawn core (extracted resonator and neggm, schematic biasgen, commit 3bbeb14) gave the high band 367 to 763 MHz at ss_hot and 663 to 1167 MHz at ff_cold, and the low band 198 to 413 and 362 to 671 MHz. The top at ss_hot over the bottom at ff_cold was 1.15 in the high band and 1.14 in the low band, against 1.27 and 1.32 for 8% beyond every edge, so no shift of a whole band could meet both of its edges.
+- Cause: the code plan (20 to 105 uA of IGYR) spans a factor of 2.1 in frequency at ss_hot but only 1.8 at ff_cold, and code 0 runs 1.8 times faster at ff_cold than at ss_hot. The tank swing is 1.0 to 1.15 Vpp at ss_hot and compresses the gyrator there.
+- Fix: the span was widened at the top. Without the MIMs on A and on M1's gate the top at ss_hot rises more than the bottom at ff_cold (31% against 17% in the high band, in single-point runs of the tuning deck with one code and VTUNE held for 110 ns). The DAC's code units are 15 uA instead of 10 uA over the same 20 uA offset, and the tune mirror is doubled, so code 7 at 1.5 V draws 159 uA at ss_hot while code 0 at 0.3 V stays at 22 to 24 uA. The B units (7.45 um) and the B bank's units (8.5 um) then centre the two bands. In `signoff sim signoff/iglint.toml tuning --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (commit 5c09da4, extracted core) the bands reach:
+
+| Band | Lowest, ff_cold, MHz | Highest, ss_hot, MHz | Margin below | Margin above | Least overlap |
+|---|---|---|---|---|---|
+| Low | 371.1 | 487.3 | 7.8% | 8.3% | 1.55% (ss_hot, codes 6 and 7) |
+| High | 745.3 | 1065.0 | 15.4% | 14.5% | 1.64% (ss_hot, codes 6 and 7) |
+
+The run current at tt peaks at 2.86 mA (high band, code 7, VTUNE = 1.5 V). The low band's bottom is still 0.8% short of the 8% target, because code 0 at ss_hot runs at 203 MHz and a lower offset would take it below what the tuning post can measure.
+
+## Frequency-plan tries that were not kept
+Figures are from single-point runs of the tuning deck on the extracted core unless a bench is named.
+- A lower offset (MA at 3 um, 15 uA): with the MIMs still in place the high band at ff_cold, code 0 and VTUNE = 0.3 V no longer started, and its swing decayed to 0.03 mV by 110 ns. Without the MIMs it started, but the low band at ss_hot and code 0 ran at 178 MHz, where the tuning post's 30 ns window holds only two rising edges in a half and gave no value (`signoff sim signoff/iglint.toml tuning --corner ss_hot,ff_cold --samples 0`). The offset stays at 20 uA, and that point now runs at 201 MHz.
+- Two B units instead of four, or no MIM on M1's gate alone: the same ff_cold point did not start, because the tank Q at low current fell.
+- 15 uA code units with the tune mirror unchanged: codes 6 and 7 at ss_hot overlapped by 0.85% (low band) and 0.88% (high band), against 1%.
+- RF kept at 2 kohm without the MIM on A: tank_q of the high band at ss_cold rose to 24.7 at 105 uA and 27.6 at 140 uA (`signoff sim signoff/iglint.toml gyrator_ac`, extracted resonator), against 12.8 and 15.0 on commit 3bbeb14.
+- RF at 1.7 kohm: tank_q at ss_cold came back to 12.7 and 14.1, but in the five-corner tuning run the first point at ff_hot (code 0, VTUNE = 0.3 V) moved 0.51% (low band) and 0.87% (high band) between the halves of its window, against 0.5%, so ff_hot gave no value. In a single-point run of the low band the swing had settled by 50 ns, and the frequency still fell from 368 to 340 MHz between 40 and 70 ns while the amplitude loop settled. A longer RF, and so a higher Q at low current, holds the frequency: at 1.8 kohm tank_q at ss_cold is 17.4 at 105 uA and 19.6 at 140 uA.
+- First layout without the MIMs: DRC failed on metal2 spacing (m2.2), because the gate bank's riser fell 0.34 um from the KGN strap of MSGN. The riser now sits between the tank bank and its switch.
