@@ -35,7 +35,7 @@ $(LAYOUTS) &: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds"; exit 1; }; done
 
-layout_png: doc/layout_resonator.png
+layout_png: doc/layout_resonator.png doc/layout_neggm.png
 
 doc/layout_%.png: build/gds/%.gds doc/render_layout.py
 	klayout -zz -rd gds=$< -rd png=$@ -r doc/render_layout.py

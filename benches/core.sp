@@ -1,8 +1,8 @@
 * Iglint core start-up from the bias step
 .param band=1 t_en=5n
-* Code 4 at VTUNE = 0.9 V, from the drain currents of biasgen's output cascodes in
-* the whole circuit's wake transient at tt (the mirrors are not corner-tracked here).
-.param igyr=70.2u ineg=70.2u irep=40.7u ibuf=20.2u ifix=20u
+* Code 4 at VTUNE = 0.9 V, midway between biasgen's DC bench figures at tt for 0.3 and
+* 1.5 V (90.8 and 124.9 uA). The mirrors are not corner-tracked here.
+.param igyr=108u ineg=108u irep=40.7u ibuf=20.2u ifix=20u
 .include build/netlist/faststart.spice
 .include build/netlist/cmlbuf.spice
 

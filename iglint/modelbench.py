@@ -13,9 +13,9 @@ from iglint.model import LargeSignalGyrator, ModelError, Network, Shunt, Tank, l
 from iglint.waveform import NS, Cycles, MeasureError, crossings, find_cycles, peak_to_peak, read_table, window_mean
 
 # OPERATING POINT
-# biasgen has no schematic yet (its netlist ignores VTUNE), so IGYR is not simulated:
-# code 4 at VTUNE = 0.9 V gives 10 uA x (2 + 4 + 0.7).
-IGYR = 67e-6
+# Code 4 at VTUNE = 0.9 V, midway between biasgen's DC bench figures at tt for 0.3 and
+# 1.5 V (90.8 and 124.9 uA).
+IGYR = 108e-6
 IBUF = 20e-6  # biasgen's buffer mirror, twice IREF
 IFIX = 20e-6  # biasgen's loop reference for neggm, twice IREF
 CENTRE = {0: 425e6, 1: 895e6}  # Hz, middle of each band's range, where frequency-dependent loads are read

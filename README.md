@@ -31,6 +31,8 @@ The resonator and neggm are drawn by `layout/core.tcl` (DRC and LVS clean, capac
 
 ![Resonator layout](doc/layout_resonator.png)
 
+![neggm layout](doc/layout_neggm.png)
+
 The architecture's review and its outcome are in `doc/design_review.rst`, and the failures met on the way are in `doc/failures.md`.
 
 ## Pins

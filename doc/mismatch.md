@@ -24,4 +24,21 @@ The worst step margin, IGYR at the top of one code over IGYR at the start of the
 - Divided by IFIX, which shares only MR with the others, IGYR at code 0 still spreads by 10.5% and at code 7 by 5.6%. The rest comes from the units themselves (W=4 um, L=0.35 um, LVT, 10 uA each, near weak inversion, where a threshold offset moves the current most) and, at code 0, from the fine-tune offset at VTUNE = 0.3 V, which is the difference of two 10 uA branches (MNR against the copy through MTD and MTS).
 - The fine-tune span (IGYR at 1.5 V less IGYR at 0.3 V, code 0) is 16.3 uA with a sigma of 1.7 uA.
 
-The oscillator's frequency under mismatch (`make mismatch_50`) is not recorded yet.
+## Frequency under mismatch
+
+These figures come from `make mismatch_50 JOBS=2` at commit ea69f01: 50 fixed seeds, the resonator from its extracted layout and the other blocks (neggm too) from their schematics, with the bias generator and code plan of that commit (10 uA code units). They predate the drawn neggm, the faster bias generator and the re-centred code plan, so they show what moves the frequency rather than where it is now.
+
+| Point, tt | Band 0 mean, MHz | Band 0 sigma, % | Band 1 mean, MHz | Band 1 sigma, % |
+|---|---|---|---|---|
+| Code 0, VTUNE = 0.3 V | 246.0 | 9.2 | 448.4 | 9.2 |
+| Code 0, VTUNE = 1.5 V | 344.9 | 6.3 | 631.3 | 6.2 |
+| Code 4, VTUNE = 0.3 V | 441.0 | 4.6 | 807.5 | 4.6 |
+| Code 4, VTUNE = 1.5 V | 483.9 | 3.8 | 885.2 | 3.7 |
+| Code 7, VTUNE = 0.3 V | 513.6 | 3.5 | 939.6 | 3.5 |
+| Code 7, VTUNE = 1.5 V | 540.6 | 2.9 | 988.4 | 2.9 |
+
+- The worst overlap of adjacent codes is -0.76% in band 0 and -0.79% in band 1 (sample 47), so one sample leaves a gap, against the plan's 1%. The worst pairs at codes 3 to 4 and 6 to 7 keep 0.53 to 0.78%.
+- One band 1 sample (10) did not settle its frequency at code 0 and 0.3 V within the window (0.90% between the halves), so it gives no value there.
+- At the coverage edges, ff_cold at code 0 and 0.3 V reads a mean of 329.5 MHz with 8.4% sigma in band 0 (highest 405.2 MHz, sample 34) and 586.4 MHz with 8.6% in band 1 (highest 718.5 MHz). Four band 1 samples (10, 20, 38 and 48) do not oscillate there. ss_cold at code 7 and 1.5 V reads 456.2 MHz with 2.6% sigma in band 0 (lowest 437.8 MHz) and 859.6 MHz with 2.5% in band 1 (lowest 825.4 MHz).
+
+The frequency sigma follows IGYR's sigma in the table above: their ratio is 0.86 at code 0 and 0.3 V, where the gyrator's devices run near weak inversion and the frequency moves almost in proportion to the current, and 0.41 at code 7 and 1.5 V. The low-current end of the bias chain is therefore what moves the frequency most, and the 1.5% target needs the DAC units and the reference unit at several times their present area, or a code 0 that runs at a higher current. That is open and listed in signoff/pending.
