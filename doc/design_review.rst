@@ -198,7 +198,11 @@ loop, headroom of the returns and stability showed no fault in those decks.
      - The high band tops out at 925 MHz (tt), 809 MHz (ss_cold) and 737 MHz (ss_hot) at
        code 7 and 1.5 V, and the low band at 444 and 406 MHz at ss.
      - high
-     - Open. Needs 1.26 to 1.6 times the top IGYR or 21% less node capacitance.
+     - The MIMs on A and on M1's gate are removed, the B units and bank grow, RF is
+       1.8 kohm, and the code unit is 15 uA. The tuning bench at the five corners on the
+       freq-plan branch (commit 5c09da4, extracted core) covers 203 to 809 MHz in the low
+       band and 436 to 1624 MHz in the high band, with a 7.8% margin at the low band's
+       bottom (ff_cold) and 8.3 to 15.4% at the other edges.
      - Rows cover_high_top and cover_low_top.
    * - B2
      - At code 0 TAIL sits at 42 to 87 mV, MT sinks 109 to 210 uA of 420 uA, and the

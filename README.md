@@ -25,6 +25,8 @@ Iglint is a duty-cycled local oscillator IP for the wake-up receiver of a wearab
 
 Each side of the resonator is a grounded gyrator. A PMOS source feeds the tank node (A). A common-gate NMOS (M2) runs from A through R2 to node B, and a common-source NMOS (M1) with R1 under it has its drain at B and its gate at A through the series resistor RF. The loop has exactly one inversion, so it sets its own DC levels, and the stack holds only one gate-source drop, so it fits 1.62 V. RF and the gate capacitance add loop delay, which lifts the tank Q from about 1 to between 2 and 6. The common-gate gate VCG comes from a replica, and a constant 40 uA (IREP) in the replica's bottom resistor holds M1's drain-source voltage near 0.19 V at every code. BAND = 0 switches in a bank on A, on M1's gate and on B, each sized to its node's high-band capacitance.
 
+biasgen copies IREF into IGYR as an offset, one unit a code step and a fine-tune share. In its DC bench at tt (`signoff sim benches/blocks.toml biasgen_mismatch --corner tt --samples 0`, schematic) IGYR runs from 25.2 to 59.8 uA at code 0 and from 139.3 to 172.8 uA at code 7 as VTUNE goes from 0.3 to 1.5 V, about 16 uA a code step. Its cascode gate lines are driven by unity-gain amplifiers from their references and precharged during the enable pulse, so its outputs settle within 15 ns at every corner in its block bench.
+
 The cross-coupled pair's gates are AC coupled, because the active inductor conducts Gm1 at DC and a DC-coupled pair would latch. Their bias VBN comes from a copy of M1 at six times its density, so it sits 0.11 to 0.25 V above the tank's DC level and the pair keeps its headroom at every code. A proportional amplitude loop sets the tail. Two followers on the pair's gates are compared with a replica biased from VBN, the gates' DC level, a preamplifier with a gain of about 2.5 drives a steering pair, and the share that the steering pair sends into the tail's diode sets both the tail and the PMOS returns, which are copies of the same diode current, so the gyrators' DC currents do not move. The start current is 3 IFIX plus 0.5 INEG, where IFIX is a 20 uA sink from biasgen's reference that does not grow with CODE. faststart pulls TANKN down a little and precharges VCG and PCAS for about 12 ns after EN rises (tt), so the kick is released once neggm's tail is on, and it clamps every bias line in sleep. The CML buffer limits, so its swing is set by its own tail and loads.
 
 The resonator and neggm are drawn by `layout/core.tcl` (DRC and LVS clean, capacitance-only extraction), and every row simulates their extracted netlists.
@@ -49,25 +51,32 @@ The architecture's review and its outcome are in `doc/design_review.rst`, and th
 
 ## Results
 
-The figures below come from the CI run of commit 372a236 on a clean clone with an empty HOME (`.ci/run`, 1044 s on 8 cores, sign-off 1009 s of it). The resonator is simulated from its extracted layout and the other blocks from their schematics. Rows still open are listed in `signoff/pending` with their reasons.
+The figures below come from the CI run of commit 867b11c on a clean clone with an empty HOME and nothing beside it (`.ci/run`, 1559 s on 8 cores). The resonator and neggm are simulated from their extracted layouts (capacitance only) and biasgen, faststart and cmlbuf from their schematics. That run ended in SIGNOFF FAIL only because the swing_mismatch row, which gave no value in two samples, was not yet on the pending list. The list was corrected in the commit that follows, with no change to the design. Rows still open are listed in `signoff/pending` with their reasons.
 
 | Figure | Limit | Worst over the five corners | Where |
 |---|---|---|---|
-| Output swing after wake, mVpp | 300 min | 610 | ff_cold, high band |
-| Start-up, ns | 40 max | 46.1 (11.7 at best) | ss_cold, high band, code 0 |
-| Bias within 1%, ns | 40 max | 42.9 | ss_cold, low band |
-| High band, lowest frequency, MHz | 860 max | 585 | ff_cold |
-| High band, highest frequency, MHz | 930 min | 786 | ss_hot |
-| Swing under mismatch, eight seeds at tt, mVpp | 300 min | 637 | high band |
-| Run current, high band, tt, mA | 4 max | 2.15 | |
-| Sleep current, ff_hot, uA | 1 max | 0.52 | high band |
-| Tank compression at the settled swing, % (own row) | 10 max | 76.8 | ss_cold, high band |
+| Output swing after wake, mVpp | 300 min | 497 | ff_cold, high band |
+| Start-up, ns | 40 max | 35.4 (12.7 at best) | ss_hot, low band |
+| Start-up, stretch, ns | 20 max | 35.4, 22 of 50 cases over | ss_hot, low band |
+| Bias within 1%, ns | 40 max | 39.1 | ss_hot, low band |
+| Low band, lowest frequency, MHz | 400 max | 387 | ff_cold |
+| Low band, highest frequency, MHz | 450 min | 488 | ss_hot |
+| High band, lowest frequency, MHz | 860 max | 779 | ff_cold |
+| High band, highest frequency, MHz | 930 min | 1069 | ss_hot |
+| Smallest overlap of adjacent codes, MHz | 0 min | 6.0 | ss_hot, low band |
+| Flatness, dB | 3 max | 1.75 | tt, high band |
+| Run current, tt, mA | 4 max | 2.97 | high band |
+| Sleep current, ff_hot, uA | 1 max | 0.76 | |
+| Model against transistor frequency, % | 5 max | 1.8 | ss_cold, high band |
+| Phase noise at 1 MHz, stretch, dBc/Hz | -90 max | -88.2 | ff_hot, high band |
+| Tank compression at the settled swing, % (own row) | 10 max | 159 | ss_cold, high band, code 0 |
 
-- ss_hot gives no value in the low band's tuning sweep, because its first point (code 0, VTUNE = 0.3 V) runs too slowly for the 30 ns window, so the low band's coverage, overlap, swing and flatness rows are open there.
-- The high band misses 930 MHz at the slow corners, because extraction takes about 15% off the frequency (core bench at tt: 888 MHz on the resonator's schematic, 748 MHz on its extracted layout) and the code plan is not yet re-centred on the extracted core.
-- The model agrees within 5% wherever it gives a value. At ss_hot in the high band the model's resonance falls outside its own AC sweep.
-- The amplitude loop's step response (`make stability`, corners configuration, schematic resonator) overshoots 14 to 44% against a 20% target at tt, ss_cold, ff_hot and the four crossings, and its d(ln f)/d(ln A) reads -0.09 to -0.15.
-- At tt in the wake bench (`signoff sim signoff/iglint.toml wake --corner tt`, same netlists) the IP settles in 16 to 25 ns, and the core bench (`signoff sim signoff/iglint_core.toml core --corner tt`) runs at 841 MHz in the high band at code 4.
+- The coverage margins are 3.3% at the low band's bottom (ff_cold) and 8.4% at its top (ss_hot), and 9.4% and 15.0% in the high band, against the plan's 8%. The mismatch of the bias chain (doc/mismatch.md) still needs more than these margins.
+- Two of the eight mismatch samples of the low band at tt give no value, because the points at codes 1 and 2 and VTUNE = 0.3 V still drift while the amplitude loop settles.
+- The amplitude loop holds the swing well above the gyrator's linear range at low codes, so row tank_linear stays open (design review B2 to B5).
+- The core bench at tt (`signoff sim signoff/iglint_core.toml core --corner tt`, code 4 at VTUNE = 0.9 V with ideal bias) runs at 1554 MHz in the high band and 643 MHz in the low band on the schematics of the resonator and neggm (`--schematic`), and at 1177 and 564 MHz on their extracted layouts.
+- iglint_core passes DRC, LVS and core_startup at every corner, and the planted LVS fault is caught. The planted tail fault of neggm is not caught yet (see signoff/pending).
+- Crossings are recorded in doc/crossings.md, and the 50-seed mismatch run in doc/mismatch.md. Both were made before the last merge and are listed as open.
 
 ## Use
 
