@@ -259,3 +259,21 @@ loop, headroom of the returns and stability showed no fault in those decks.
      - low
      - The numbers in this document use the corrected values.
      - None needed.
+
+Wake conditions
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Wakes after 5 ns of sleep, or with BAND raised with EN, can miss 40 ns.
+     - medium
+     - The Pins table sets 15 ns of sleep, a 200 ns BAND lead and 0.2 pF at IREF.
+     - Wake bench at 1.62 V.

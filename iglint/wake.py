@@ -7,10 +7,10 @@ from iglint.waveform import (
     NS,
     MeasureError,
     find_cycles,
+    last_edge,
     peak_to_peak,
     phasor,
     run,
-    single_edge,
     window_mean,
 )
 
@@ -27,6 +27,7 @@ MIN_CYCLES = 20
 MIN_SWING = 10e-3  # V
 SMALL_SCALE = 0.1  # the small replay copy's share of the tank swing
 LINEAR_LIMIT = 0.10  # admittance change that bounds the gyrator's linear range
+SHORT_SLEEP = "short_sleep"  # cases woken before the shortest sleep that the EN pin allows
 
 
 def settle_index(period, swing, final_period, final_swing):
@@ -99,7 +100,12 @@ def measure(table):
     if end < MIN_RUN:
         raise MeasureError(f"run ends at {end / NS:.1f} ns, the bench needs at least {MIN_RUN / NS:.0f} ns")
 
-    enable = single_edge(time, table["en"], "en", rising=True)
+    # a second wake is measured from the sleep before it, as a first one is from power-up
+    enable, sleep = last_edge(time, table["en"], "en", rising=True)
+    if sleep is not None:
+        kept = time >= sleep
+        table = {name: values[kept] for name, values in table.items()}
+        time = table["time"]
     final_start = end - WINDOW
     before_start = end - 2 * WINDOW
     if enable >= before_start:
@@ -165,7 +171,7 @@ def measure(table):
 
 
 def main(argv=None):
-    return run("wake", COLUMNS, measure, argv)
+    return run("wake", COLUMNS, measure, argv, outside=SHORT_SLEEP)
 
 
 if __name__ == "__main__":

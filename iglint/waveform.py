@@ -135,20 +135,40 @@ def crossings(time, values, level, rising=True):
     return start + (level - before) * (stop - start) / (after - before)
 
 
-def single_edge(time, values, name, rising):
-    """The one 50% edge of a bench source, with no opposite edge after it."""
+def logic_edges(time, values, name, rising):
+    """50% edges of a bench source in the given direction, then those in the other."""
     low, high = float(values.min()), float(values.max())
     if high - low < LOGIC_SWING:
         raise MeasureError(f"{name} never switches (stays within {low:.3g} V to {high:.3g} V)")
     middle = (low + high) / 2
-    wanted = crossings(time, values, middle, rising)
-    opposite = crossings(time, values, middle, not rising)
+    return crossings(time, values, middle, rising), crossings(time, values, middle, not rising)
+
+
+def single_edge(time, values, name, rising):
+    """The one 50% edge of a bench source, with no opposite edge after it."""
+    wanted, opposite = logic_edges(time, values, name, rising)
     direction = "rise" if rising else "fall"
     if len(wanted) != 1:
         raise MeasureError(f"{name} must {direction} exactly once, it does {len(wanted)} times")
     if (opposite > wanted[0]).any():
         raise MeasureError(f"{name} switches back at {opposite[opposite > wanted[0]][0] / NS:.3f} ns")
     return float(wanted[0])
+
+
+def last_edge(time, values, name, rising):
+    """The last 50% edge of a bench source, and the opposite edge just before it (None if none).
+
+    No opposite edge may follow the last one.
+    """
+    wanted, opposite = logic_edges(time, values, name, rising)
+    direction = "rise" if rising else "fall"
+    if not len(wanted):
+        raise MeasureError(f"{name} never {direction}s")
+    last = float(wanted[-1])
+    if (opposite > last).any():
+        raise MeasureError(f"{name} switches back at {opposite[opposite > last][0] / NS:.3f} ns")
+    before = opposite[opposite < last]
+    return last, (float(before[-1]) if len(before) else None)
 
 
 def window_mean(time, values, start, stop):
@@ -209,11 +229,13 @@ def peak_to_peak(time, values, cycles):
 
 # POST COMMAND
 
-def run(bench, columns, measure, argv=None):
+def run(bench, columns, measure, argv=None, outside=None):
     """Read the bench data, measure it and print `name = value` lines.
 
     A deck that runs several cases writes one file a case, and each case's figures are
-    printed under the row's names and again with the case's name appended.
+    printed under the row's names and again with the case's name appended. A case whose
+    name starts with outside lies outside the conditions that the rows hold, so it is
+    printed with its case's name alone.
     Every case is measured even after one fails, so the error names every failing case.
     Nothing goes to stdout unless every figure was measured, so a failed run never
     leaves partial figures for the sign-off tool to judge.
@@ -236,7 +258,8 @@ def run(bench, columns, measure, argv=None):
             failures.append(f"iglint.{bench}: {path}: error: {error}")
             continue
         case = path.stem[len(bench) + 1:] if path.stem.startswith(f"{bench}_") else ""
-        lines += [f"{name} = {value:.6g}" for name, value in figures]
+        if not (outside and case.startswith(outside)):
+            lines += [f"{name} = {value:.6g}" for name, value in figures]
         if case:
             lines += [f"{name}_{case} = {value:.6g}" for name, value in figures]
 

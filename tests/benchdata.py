@@ -106,6 +106,26 @@ def wake_columns(
     }
 
 
+def rewake_columns(first=5 * NS, fall=60 * NS, enable=75 * NS, stop=240 * NS, **options):
+    """A first wake at a steady swing from first to fall, a sleep, then wake_columns' start-up from enable.
+
+    The first wake runs 10% faster than the second and its bias sits at the final value,
+    so a measurement that mixes the two wakes reads a wrong start-up.
+    """
+    columns = wake_columns(stop=stop, enable=enable, start=enable + 1 * NS, **options)
+    time = columns["time"]
+    frequency = options.get("frequency", 900e6)
+    awake = (time > first + 1 * NS) & (time < fall)
+    first_wake = np.where(awake, 0.3 * np.sin(2 * np.pi * 1.1 * frequency * time), 0.0)
+    columns["lop"] = columns["lop"] + first_wake / 2
+    columns["lon"] = columns["lon"] - first_wake / 2
+    columns["tankp"] = columns["tankp"] + 0.75 * first_wake
+    columns["tankn"] = columns["tankn"] - 0.75 * first_wake
+    columns["ibias"] = np.where(awake, 0.5, columns["ibias"])
+    columns["en"] = ramps(time, [0, VDD, 0, VDD], [first, fall, enable])
+    return columns
+
+
 # TUNING
 
 LEVELS = (0.3, 0.9, 1.5)

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from benchdata import FAULTS, NS, parse_figures, wake_columns, write_faulty, write_table
+from benchdata import FAULTS, NS, VDD, parse_figures, ramps, rewake_columns, wake_columns, write_faulty, write_table
 from iglint import wake
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -93,6 +93,43 @@ def test_slow_bias_under_ripple_still_fails(tmp_path, capsys):
     code, figures, error = run_wake(tmp_path, capsys, bias_time=200 * NS, bias_ripple=0.04)
     assert code == 1
     assert "ibias is still outside 1%" in error
+
+
+# SECOND WAKE
+
+def test_second_wake_is_measured_from_its_own_enable(tmp_path, capsys):
+    write_table(tmp_path / "wake.txt", wake_columns(stop=240 * NS, enable=75 * NS, start=76 * NS))
+    assert wake.main([str(tmp_path)]) == 0
+    single = parse_figures(capsys.readouterr().out)
+
+    write_table(tmp_path / "wake.txt", rewake_columns())
+    assert wake.main([str(tmp_path)]) == 0
+    second = parse_figures(capsys.readouterr().out)
+
+    assert 5 < single["settle_ns"][0] < 15
+    for name in ("settle_ns", "bias_settle_ns", "swing_mvpp", "freq_mhz"):
+        assert second[name] == [pytest.approx(single[name][0], rel=1e-3)], name
+
+
+def test_enable_that_falls_again_fails(tmp_path, capsys):
+    columns = wake_columns(stop=240 * NS)
+    columns["en"] = ramps(columns["time"], [0, VDD, 0, VDD, 0], [5 * NS, 60 * NS, 75 * NS, 200 * NS])
+    write_table(tmp_path / "wake.txt", columns)
+    assert wake.main([str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "en switches back at 200.000 ns" in output.err, output.err
+
+
+def test_wake_after_a_short_sleep_is_printed_under_its_case_alone(tmp_path, capsys):
+    write_table(tmp_path / "wake_c4_v900.txt", wake_columns())
+    write_table(tmp_path / "wake_short_sleep5.txt", rewake_columns(initial=1e-5))
+    assert wake.main([str(tmp_path)]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert len(figures["settle_ns"]) == 1
+    assert figures["settle_ns"] == figures["settle_ns_c4_v900"]
+    assert figures["settle_ns_short_sleep5"][0] > figures["settle_ns"][0] + 5
+    assert len(figures) == 21
 
 
 # FAILURES

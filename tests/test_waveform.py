@@ -97,6 +97,37 @@ def test_single_edge_refuses(levels, times, message):
         waveform.single_edge(time, value, "en", rising=True)
 
 
+@pytest.mark.parametrize(
+    "levels, times, expected",
+    [
+        ([0, 1.8], [10 * NS], (10.1 * NS, None)),
+        ([0, 1.8, 0, 1.8], [10 * NS, 40 * NS, 55 * NS], (55.1 * NS, 40.1 * NS)),
+    ],
+)
+def test_last_edge_and_the_one_before(levels, times, expected):
+    time, value = enable(levels, times)
+    edge, before = waveform.last_edge(time, value, "en", rising=True)
+    assert edge == pytest.approx(expected[0], abs=1e-13)
+    if expected[1] is None:
+        assert before is None
+    else:
+        assert before == pytest.approx(expected[1], abs=1e-13)
+
+
+@pytest.mark.parametrize(
+    "levels, times, message",
+    [
+        ([0, 0], [10 * NS], "never switches"),
+        ([1.8, 0], [10 * NS], "en never rises"),
+        ([0, 1.8, 0, 1.8, 0], [10 * NS, 20 * NS, 30 * NS, 50 * NS], "switches back at 50.1"),
+    ],
+)
+def test_last_edge_refuses(levels, times, message):
+    time, value = enable(levels, times)
+    with pytest.raises(MeasureError, match=message):
+        waveform.last_edge(time, value, "en", rising=True)
+
+
 # READING
 
 def test_read_table_round_trip(tmp_path):

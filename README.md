@@ -42,11 +42,11 @@ The architecture's review and its outcome are in `doc/design_review.rst`, and th
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | single supply |
-| EN | input | CMOS | 1 runs, 0 sleeps |
-| BAND | input | CMOS | 0 selects 400 to 450 MHz, 1 selects 860 to 930 MHz |
+| EN | input | CMOS | 1 runs, 0 sleeps. EN must stay low for at least 15 ns before each wake, while faststart's delay nodes reset. After a shorter sleep the enable pulse is cut short or missing, so the tank gets no kick and VCG and PCAS no precharge, and start-up can miss 40 ns |
+| BAND | input | CMOS | 0 selects 400 to 450 MHz, 1 selects 860 to 930 MHz. BAND must be set while EN is low, at least 200 ns before EN rises, because the high band's bank nodes charge through weak pull-ups. A change from 0 to 1 made together with EN, or while running, settles well after 40 ns |
 | CODE0 to CODE2 | input | CMOS | coarse code, CODE2 is the MSB |
 | VTUNE | input | 0.3 to 1.5 V | fine tune, frequency rises with VTUNE |
-| IREF | input | 10 uA into the pin | reference current, present only while EN is high |
+| IREF | input | 10 uA into the pin | reference current from a source that turns on with EN, with no more than 0.2 pF at the pin, as in the testbenches. At each wake the 10 uA itself charges the pin up from near 0 V, so a source with more capacitance, such as a pad, fails the 40 ns start-up |
 | LOP, LON | output | CML | LO to the mixer's switch gates, 100 fF a side |
 
 ## Results
@@ -76,6 +76,7 @@ The figures below come from the CI run of commit 867b11c on a clean clone with a
 - The amplitude loop holds the swing well above the gyrator's linear range at low codes, so row tank_linear stays open (design review B2 to B5).
 - The core bench at tt (`signoff sim signoff/iglint_core.toml core --corner tt`, code 4 at VTUNE = 0.9 V with ideal bias) runs at 1554 MHz in the high band and 643 MHz in the low band on the schematics of the resonator and neggm (`--schematic`), and at 1177 and 564 MHz on their extracted layouts.
 - iglint_core passes DRC, LVS and core_startup at every corner, and the planted LVS fault is caught. The planted tail fault of neggm is not caught yet (see signoff/pending).
+- The wake bench holds the EN and BAND rows of the Pins table at the two 1.62 V corners (`signoff sim signoff/iglint.toml wake --corner ss_hot`, and `--corner ss_cold`, extracted core). In band 0 at code 1 and VTUNE = 1.5 V the IP wakes a second time after 60 ns awake. After 15 ns of sleep it settles in 30.2 ns at ss_hot and 29.2 ns at ss_cold, and after 5 ns of sleep in 41.5 and 40.5 ns, which fails the start-up row. In band 1, with BAND raised 200 ns before EN, it settles in 29.1 and 22.6 ns.
 - Crossings are recorded in doc/crossings.md, and the 50-seed mismatch run in doc/mismatch.md. Both were made before the last merge and are listed as open.
 
 ## Use
