@@ -3,7 +3,8 @@ vdd vdd 0 {vdd}
 
 * PINS
 * Logic pins through 500 ohm with 200 ps edges, VTUNE through 10 kohm.
-* BAND holds band_sleep until t_band, so a bench can change it during a sleep.
+* BAND holds band_sleep until t_band, so a bench can change it during a sleep. Set them
+* with alterparam, because a deck's own .param line for them loses to this one.
 .param band_sleep={band} t_band=1n
 vband band_src 0 pwl(0 {band_sleep*vdd} {t_band} {band_sleep*vdd} {t_band+200p} {band*vdd})
 rband band_src band 500

@@ -275,5 +275,5 @@ Wake conditions
    * - C1
      - Wakes after 5 ns of sleep, or with BAND raised with EN, can miss 40 ns.
      - medium
-     - The Pins table sets 15 ns of sleep, a 200 ns BAND lead and 0.2 pF at IREF.
-     - Wake bench at 1.62 V.
+     - The Pins table sets a 15 ns sleep, 200 ns BAND lead and 0.2 pF IREF load.
+     - Wake cases sleep15, short_sleep5, band_lead200.

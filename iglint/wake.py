@@ -100,12 +100,7 @@ def measure(table):
     if end < MIN_RUN:
         raise MeasureError(f"run ends at {end / NS:.1f} ns, the bench needs at least {MIN_RUN / NS:.0f} ns")
 
-    # a second wake is measured from the sleep before it, as a first one is from power-up
-    enable, sleep = last_edge(time, table["en"], "en", rising=True)
-    if sleep is not None:
-        kept = time >= sleep
-        table = {name: values[kept] for name, values in table.items()}
-        time = table["time"]
+    enable = last_edge(time, table["en"], "en", rising=True)
     final_start = end - WINDOW
     before_start = end - 2 * WINDOW
     if enable >= before_start:

@@ -156,10 +156,7 @@ def single_edge(time, values, name, rising):
 
 
 def last_edge(time, values, name, rising):
-    """The last 50% edge of a bench source, and the opposite edge just before it (None if none).
-
-    No opposite edge may follow the last one.
-    """
+    """The last 50% edge of a bench source, with no opposite edge after it."""
     wanted, opposite = logic_edges(time, values, name, rising)
     direction = "rise" if rising else "fall"
     if not len(wanted):
@@ -167,8 +164,7 @@ def last_edge(time, values, name, rising):
     last = float(wanted[-1])
     if (opposite > last).any():
         raise MeasureError(f"{name} switches back at {opposite[opposite > last][0] / NS:.3f} ns")
-    before = opposite[opposite < last]
-    return last, (float(before[-1]) if len(before) else None)
+    return last
 
 
 def window_mean(time, values, start, stop):

@@ -99,19 +99,11 @@ def test_single_edge_refuses(levels, times, message):
 
 @pytest.mark.parametrize(
     "levels, times, expected",
-    [
-        ([0, 1.8], [10 * NS], (10.1 * NS, None)),
-        ([0, 1.8, 0, 1.8], [10 * NS, 40 * NS, 55 * NS], (55.1 * NS, 40.1 * NS)),
-    ],
+    [([0, 1.8], [10 * NS], 10.1 * NS), ([0, 1.8, 0, 1.8], [10 * NS, 40 * NS, 55 * NS], 55.1 * NS)],
 )
-def test_last_edge_and_the_one_before(levels, times, expected):
+def test_last_edge(levels, times, expected):
     time, value = enable(levels, times)
-    edge, before = waveform.last_edge(time, value, "en", rising=True)
-    assert edge == pytest.approx(expected[0], abs=1e-13)
-    if expected[1] is None:
-        assert before is None
-    else:
-        assert before == pytest.approx(expected[1], abs=1e-13)
+    assert waveform.last_edge(time, value, "en", rising=True) == pytest.approx(expected, abs=1e-13)
 
 
 @pytest.mark.parametrize(

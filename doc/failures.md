@@ -181,3 +181,8 @@ Figures are from single-point runs of the tuning deck on the extracted core unle
 - RF kept at 2 kohm without the MIM on A: tank_q of the high band at ss_cold rose to 24.7 at 105 uA and 27.6 at 140 uA (`signoff sim signoff/iglint.toml gyrator_ac`, extracted resonator), against 12.8 and 15.0 on commit 3bbeb14.
 - RF at 1.7 kohm: tank_q at ss_cold came back to 12.7 and 14.1, but in the five-corner tuning run the first point at ff_hot (code 0, VTUNE = 0.3 V) moved 0.51% (low band) and 0.87% (high band) between the halves of its window, against 0.5%, so ff_hot gave no value. In a single-point run of the low band the swing had settled by 50 ns, and the frequency still fell from 368 to 340 MHz between 40 and 70 ns while the amplitude loop settled. A longer RF, and so a higher Q at low current, holds the frequency: at 1.8 kohm tank_q at ss_cold is 17.4 at 105 uA and 19.6 at 140 uA.
 - First layout without the MIMs: DRC failed on metal2 spacing (m2.2), because the gate bank's riser fell 0.34 um from the KGN strap of MSGN. The riser now sits between the tank bank and its switch.
+
+## Wake conditions
+Figures are from the wake bench on the extracted core in the CI run of commit 81a96e2, and the sweeps behind the limits are described in that commit's message.
+- Second wake too soon: in band 0 at code 1 and VTUNE = 1.5 V a wake after 5 ns of sleep settled in 41.5 ns at ss_hot and 40.5 ns at ss_cold. faststart's delay nodes D1 and D2 reset through long devices during the sleep, and at ss they need about 15 ns before the enable pulse fires in full, so the tank got no kick and VCG and PCAS no precharge. The design is unchanged, and the EN row of the README asks for 15 ns of sleep, after which the same wake settles in 30.2 and 29.2 ns.
+- BAND raised with EN: the high band's bank nodes charge through weak pull-ups (L = 8 um), so a change from 0 to 1 made with EN did not settle within 115 ns at ss in the sweep. The design is unchanged, and the BAND row asks for BAND to be set 200 ns before EN rises, after which band 1 settles in 29.1 ns at ss_hot and 22.6 ns at ss_cold.
